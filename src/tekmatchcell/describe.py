@@ -1,0 +1,104 @@
+"""Typed descriptions of the library's cells: one frozen dataclass per cell.
+
+Every W, L, finger count, row order, dummy count, ring width and pin side is a field with
+its unit. A length without its unit, off the 5 nm grid, zero or negative raises an error
+that names the field. The sizing code fills these in; the drawing code only reads them.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, fields
+from enum import Enum
+
+from .units import Length, UnitError, count, positive
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+
+class Side(Enum):
+    NORTH = "north"
+    SOUTH = "south"
+
+
+def _check_lengths(obj) -> None:
+    for f in fields(obj):
+        if f.type in ("Length", Length):
+            positive(type(obj).__name__, f.name, getattr(obj, f.name), Length)
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One multi-finger transistor unit: every finger w wide and l long."""
+    kind: str
+    w: Length          # width of one finger
+    l: Length          # gate length
+
+    def __post_init__(self):
+        if self.kind not in MODELS:
+            raise UnitError(f"Mos.kind = {self.kind!r} is not one of {sorted(MODELS)}")
+        _check_lengths(self)
+
+    @property
+    def model(self) -> str:
+        return MODELS[self.kind]
+
+
+@dataclass(frozen=True)
+class Ring:
+    """A closed tap ring: p+ tap for nfets, n+ tap in an n-well for pfets."""
+    width: Length      # width of the tap
+    clearance: Length  # from the enclosed shapes to the tap's inner edge
+    net: str           # the port that the ring ties to
+
+    def __post_init__(self):
+        _check_lengths(self)
+        if not self.net:
+            raise UnitError("Ring.net is empty")
+
+
+def is_common_centroid(order: tuple[str, ...]) -> bool:
+    """A row order whose mirror image is itself: every group's centroid is the row's centre."""
+    return tuple(order) == tuple(reversed(order))
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """A current mirror of ratio 1:N: one diode unit, N output units, one row of finger pairs.
+
+    `order` lists the finger pairs along the row ("D" a diode pair, "O" an output pair);
+    every pair shares its drain. The row starts and ends with `dummies` dummy fingers whose
+    gates are tied off to the ring's net.
+    """
+    name: str
+    device: Mos
+    ratio: int                  # N, output current over input current
+    pairs_per_unit: int         # finger pairs in each unit device
+    order: tuple[str, ...]      # row order of the finger pairs
+    dummies: int                # dummy fingers at each row end
+    ring: Ring
+    pin_side: Side              # side of the cell that the signal rails run along
+    diode_net: str = "in"
+    output_net: str = "out"
+
+    def __post_init__(self):
+        name = f"Mirror {self.name}"
+        if not isinstance(self.device, Mos) or not isinstance(self.ring, Ring):
+            raise UnitError(f"{name}: device must be a Mos and ring a Ring")
+        count(name, "ratio", self.ratio)
+        count(name, "pairs_per_unit", self.pairs_per_unit)
+        count(name, "dummies", self.dummies)
+        if not isinstance(self.pin_side, Side):
+            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
+        want = {"D": self.pairs_per_unit, "O": self.ratio * self.pairs_per_unit}
+        have = {key: tuple(self.order).count(key) for key in want}
+        if have != want or len(self.order) != sum(want.values()):
+            raise UnitError(f"{name}.order = {self.order} needs {want} pairs of D and O")
+        if not is_common_centroid(self.order):
+            raise UnitError(f"{name}.order = {''.join(self.order)} is not common-centroid")
+
+    @property
+    def rail_net(self) -> str:
+        return self.ring.net
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.diode_net, self.output_net, self.rail_net)

@@ -1,0 +1,153 @@
+"""Own multi-finger MOS rows on the kit's layers, with shared diffusion.
+
+A row is a run of vertical poly fingers over one diffusion. Strip j (the source or drain
+between fingers j-1 and j) is centred at x = j * pitch; finger i lies between strips i and
+i+1. The diffusion spans y = 0 .. w. Each drawing step below is one function.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..describe import Mos
+from ..tech import sky130 as t
+from .shapes import Drawing, column, snap_down
+
+# Width of a source or drain strip: a contact with its spacing to both gates (licon.11).
+STRIP_NM = t.LICON_1 + 2 * t.LICON_11
+# Met1 strip over a source or drain: wide enough to enclose a via (via.4a).
+M1_STRIP_NM = t.VIA_1A + 2 * t.VIA_4A
+# Gap between the diffusion and the gate bar above it: keeps the bar's contacts licon.14
+# from the diffusion and its npc npc.4 from the gates, with margin for met1 spacing.
+GATE_GAP_NM = 250
+GATE_BAR_NM = t.LICON_1 + 2 * t.LICON_8A
+
+
+@dataclass(frozen=True)
+class Row:
+    """Where a row's strips and fingers lie, and which net each strip and gate carries."""
+    device: Mos
+    strip_nets: tuple[str, ...]       # one per strip, left to right
+    finger_is_dummy: tuple[bool, ...]  # one per finger
+
+    @property
+    def pitch(self) -> int:
+        return self.device.l.nm + STRIP_NM
+
+    def strip_x(self, j: int) -> int:
+        return j * self.pitch
+
+    def finger_x(self, i: int) -> tuple[int, int]:
+        x0 = self.strip_x(i) + STRIP_NM // 2
+        return x0, x0 + self.device.l.nm
+
+    @property
+    def w(self) -> int:
+        return self.device.w.nm
+
+    @property
+    def main(self) -> tuple[int, int]:
+        """First and last finger that is not a dummy."""
+        real = [i for i, dummy in enumerate(self.finger_is_dummy) if not dummy]
+        return real[0], real[-1]
+
+
+def check_rules(row: Row) -> None:
+    """The sizes that this drawing can't draw legally."""
+    if row.w < t.DIFFTAP_2:
+        raise ValueError(f"finger width {row.w} nm is under difftap.2 ({t.DIFFTAP_2} nm)")
+    if row.device.l.nm < t.POLY_1A:
+        raise ValueError(f"gate length {row.device.l.nm} nm is under poly.1a ({t.POLY_1A} nm)")
+    if row.device.l.nm % 10:
+        raise ValueError("gate length must be a multiple of 10 nm so that finger centres stay on grid")
+    first, last = row.main
+    if last - first < 3:
+        raise ValueError("a row needs two finger pairs at least, so that the gate bar has a contact column")
+
+
+def diffusion(d: Drawing, row: Row) -> None:
+    half = STRIP_NM // 2
+    d.add(t.DIFF, row.strip_x(0) - half, 0, row.strip_x(len(row.strip_nets) - 1) + half, row.w)
+
+
+def implant(d: Drawing, row: Row) -> None:
+    """nsdm over an nfet's diffusion, psdm over a pfet's (nsd.5a, psd.5a)."""
+    x0, y0, x1, y1 = d.bbox(t.DIFF)
+    layer = t.NSDM if row.device.kind == "nfet" else t.PSDM
+    d.add(layer, x0 - t.NSD_5A, y0 - t.NSD_5A, x1 + t.NSD_5A, y1 + t.NSD_5A)
+
+
+def strip_contacts(d: Drawing, row: Row) -> dict[int, tuple[int, int]]:
+    """licon, li, mcon and a short met1 strip on every source and drain.
+
+    Returns, per strip, the lower and upper y of its met1 so far."""
+    licon_y = column(t.LICON_5C, row.w - t.LICON_5C, t.LICON_1, t.LICON_2)
+    li_y0, li_y1 = licon_y[0] - t.LI_5, licon_y[-1] + t.LICON_1 + t.LI_5
+    mcon_y = column(li_y0, li_y1, t.CT_1, t.CT_2)
+    m1 = {}
+    for j, net in enumerate(row.strip_nets):
+        x = row.strip_x(j)
+        for y in licon_y:
+            d.add(t.LICON, x - t.LICON_1 // 2, y, x + t.LICON_1 // 2, y + t.LICON_1)
+        d.add(t.LI, x - t.LI_1 // 2, li_y0, x + t.LI_1 // 2, li_y1, net)
+        for y in mcon_y:
+            d.add(t.MCON, x - t.CT_1 // 2, y, x + t.CT_1 // 2, y + t.CT_1)
+        m1[j] = (mcon_y[0] - t.M1_5, mcon_y[-1] + t.CT_1 + t.M1_5)
+    return m1
+
+
+def gates(d: Drawing, row: Row, gate_net: str) -> tuple[int, int]:
+    """Poly fingers: main fingers run up into a gate bar; dummies stop at the end cap.
+
+    Returns the y span of the gate bar's contacts."""
+    bar_y0 = row.w + GATE_GAP_NM
+    bar_y1 = bar_y0 + GATE_BAR_NM
+    first, last = row.main
+    for i, dummy in enumerate(row.finger_is_dummy):
+        x0, x1 = row.finger_x(i)
+        top = row.w + t.POLY_8 if dummy else bar_y1
+        d.add(t.POLY, x0, -t.POLY_8, x1, top, None if dummy else gate_net)
+    # the bar joins the main fingers; its contacts sit over the inner strips
+    d.add(t.POLY, row.finger_x(first)[0], bar_y0, row.finger_x(last)[1], bar_y1, gate_net)
+    cy = bar_y0 + t.LICON_8A
+    xs = [row.strip_x(j) for j in range(first + 1, last + 1)]
+    for x in xs:
+        d.add(t.LICON, x - t.LICON_1 // 2, cy, x + t.LICON_1 // 2, cy + t.LICON_1)
+    d.add(t.NPC, xs[0] - t.LICON_1 // 2 - t.LICON_15, cy - t.LICON_15,
+          xs[-1] + t.LICON_1 // 2 + t.LICON_15, cy + t.LICON_1 + t.LICON_15)
+    d.add(t.LI, xs[0] - t.LICON_1 // 2 - t.LI_5, cy, xs[-1] + t.LICON_1 // 2 + t.LI_5, cy + t.LI_1, gate_net)
+    return cy, cy + t.LICON_1
+
+
+def dummy_gate_pads(d: Drawing, row: Row, pad_top: int) -> list[tuple[int, int]]:
+    """Tie each row end's dummy gates together in a poly pad below the diffusion.
+
+    pad_top is the top of the pad's contact. Returns the (x, y) centre of each pad's mcon."""
+    ends, run = [], []
+    for i, dummy in enumerate(row.finger_is_dummy):
+        if dummy:
+            run.append(i)
+        elif run:
+            ends.append(run)
+            run = []
+    if run:
+        ends.append(run)
+    centres = []
+    cy0 = pad_top - t.LICON_1
+    for run in ends:
+        xl, xr = row.finger_x(run[0])[0], row.finger_x(run[-1])[1]
+        xs = [snap_down((sum(row.finger_x(i)) // 2) - t.LICON_1 // 2) for i in run]
+        px0 = min(xl, xs[0] - t.LICON_8)
+        px1 = max(xr, xs[-1] + t.LICON_1 + t.LICON_8)
+        d.add(t.POLY, px0, cy0 - t.LICON_8A, px1, pad_top + t.LICON_8A)
+        for i in run:  # each dummy finger reaches down into the pad
+            x0, x1 = row.finger_x(i)
+            d.add(t.POLY, x0, cy0 - t.LICON_8A, x1, -t.POLY_8)
+        for x in xs:
+            d.add(t.LICON, x, cy0, x + t.LICON_1, pad_top)
+        d.add(t.NPC, xs[0] - t.LICON_15, cy0 - t.LICON_15, xs[-1] + t.LICON_1 + t.LICON_15, pad_top + t.LICON_15)
+        d.add(t.LI, xs[0], cy0 - t.LI_5, xs[-1] + t.LICON_1, pad_top + t.LI_5)
+        mx = snap_down((xs[0] + xs[-1] + t.LICON_1) // 2 - t.CT_1 // 2)
+        my = snap_down((cy0 + pad_top) // 2 - t.CT_1 // 2)
+        d.add(t.MCON, mx, my, mx + t.CT_1, my + t.CT_1)
+        centres.append((mx + t.CT_1 // 2, my + t.CT_1 // 2))
+    return centres

@@ -1,0 +1,50 @@
+"""A closed tap ring: tap, its implant, licon, li, mcon and met1, all the way round.
+
+For an nfet group the ring is p+ tap on the substrate; for a pfet group it is n+ tap, and
+an n-well covers the ring and everything inside it.
+"""
+from __future__ import annotations
+
+from ..describe import Ring
+from ..tech import sky130 as t
+from .shapes import Drawing, column
+
+
+def _loop(d: Drawing, layer, x0, y0, x1, y1, width, net=None) -> None:
+    """Four rectangles that close on themselves: outer box (x0, y0, x1, y1), `width` wide."""
+    d.add(layer, x0, y0, x1, y0 + width, net)
+    d.add(layer, x0, y1 - width, x1, y1, net)
+    d.add(layer, x0, y0, x0 + width, y1, net)
+    d.add(layer, x1 - width, y0, x1, y1, net)
+
+
+def _cuts_along(d: Drawing, layer, x0, y0, x1, y1, width, size, space) -> None:
+    """Cuts of `size` along the centre line of each side, a cut space clear of the corner squares."""
+    half = (width - size) // 2
+    for x in column(x0 + width + space, x1 - width - space, size, space):
+        d.add(layer, x, y0 + half, x + size, y0 + half + size)
+        d.add(layer, x, y1 - half - size, x + size, y1 - half)
+    for y in column(y0 + width + space, y1 - width - space, size, space):
+        d.add(layer, x0 + half, y, x0 + half + size, y + size)
+        d.add(layer, x1 - half - size, y, x1 - half, y + size)
+
+
+def guard_ring(d: Drawing, ring: Ring, kind: str, inner: tuple[int, int, int, int]) -> tuple[int, int, int, int]:
+    """Draw the ring around the box `inner` (the tap's inner edge). Returns the tap's outer box."""
+    w = ring.width.nm
+    if w < t.LICON_1 + 2 * t.LICON_5C:
+        raise ValueError(f"ring width {w} nm can't hold a licon (licon.5c)")
+    x0, y0, x1, y1 = inner[0] - w, inner[1] - w, inner[2] + w, inner[3] + w
+    _loop(d, t.TAP, x0, y0, x1, y1, w, ring.net)
+    implant = t.PSDM if kind == "nfet" else t.NSDM
+    _loop(d, implant, x0 - t.NSD_5A, y0 - t.NSD_5A, x1 + t.NSD_5A, y1 + t.NSD_5A, w + 2 * t.NSD_5A)
+    _cuts_along(d, t.LICON, x0, y0, x1, y1, w, t.LICON_1, t.LICON_2)
+    li_in = (w - t.LI_1) // 2
+    _loop(d, t.LI, x0 + li_in, y0 + li_in, x1 - li_in, y1 - li_in, t.LI_1, ring.net)
+    _cuts_along(d, t.MCON, x0, y0, x1, y1, w, t.CT_1, t.CT_2)
+    m1_w = t.CT_1 + 2 * t.M1_5
+    m1_in = (w - m1_w) // 2
+    _loop(d, t.MET1, x0 + m1_in, y0 + m1_in, x1 - m1_in, y1 - m1_in, m1_w, ring.net)
+    if kind == "pfet":
+        d.add(t.NWELL, x0 - t.DIFFTAP_10, y0 - t.DIFFTAP_10, x1 + t.DIFFTAP_10, y1 + t.DIFFTAP_10, ring.net)
+    return x0, y0, x1, y1

@@ -1,0 +1,82 @@
+"""SKY130 layers and the design rules that the library's drawing steps satisfy.
+
+Each rule constant is named after its SkyWater periphery rule (poly.2, licon.5a, ...) and
+holds the rule's value in nanometres. Only rules that a drawing step uses are here.
+Layer numbers are the kit's GDS layer and datatype pairs.
+"""
+from __future__ import annotations
+
+# --- GDS layers: (layer, datatype) -------------------------------------------------------
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+PR_BOUNDARY = (235, 4)
+
+# label (text) and pin (rectangle) purposes of the routing layers
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5)}
+PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16)}
+
+# LEF layer names of the routing layers
+LEF_NAME = {LI: "li1", MET1: "met1", MET2: "met2"}
+
+# --- design rules, nm ---------------------------------------------------------------------
+# diffusion and tap
+DIFFTAP_2 = 420            # least width of a transistor's diffusion (gate width)
+DIFFTAP_3 = 270            # diff or tap to diff or tap spacing
+DIFFTAP_8 = 180            # n-well enclosure of p+ diffusion
+DIFFTAP_10 = 180           # n-well enclosure of n+ tap
+# poly
+POLY_1A = 150              # least poly width (gate length)
+POLY_2 = 210               # poly to poly spacing
+POLY_7 = 250               # diffusion extension beyond a gate (source and drain)
+POLY_8 = 130               # poly extension beyond diffusion (end cap)
+# local interconnect contact
+LICON_1 = 170              # licon size
+LICON_2 = 170              # licon to licon spacing
+LICON_5A = 40              # diffusion enclosure of licon
+LICON_5C = 60              # diffusion enclosure of licon in one direction
+LICON_7 = 120              # tap enclosure of licon in one direction
+LICON_8 = 50               # poly enclosure of licon
+LICON_8A = 80              # poly enclosure of licon in one direction
+LICON_9 = 110              # licon on poly to psdm spacing
+LICON_11 = 55              # licon on diffusion to gate spacing
+LICON_14 = 190             # licon on poly to diffusion spacing
+LICON_15 = 100             # npc enclosure of licon on poly
+NPC_4 = 90                 # npc to gate spacing
+# local interconnect
+LI_1 = 170                 # li width
+LI_3 = 170                 # li spacing
+LI_5 = 80                  # li enclosure of licon on two opposite edges
+LI_6 = 56_100              # least li area, nm^2 (0.0561 um^2)
+# metal 1 contact
+CT_1 = 170                 # mcon size
+CT_2 = 190                 # mcon to mcon spacing
+# metal 1
+M1_1 = 140                 # met1 width
+M1_2 = 140                 # met1 spacing
+M1_4 = 30                  # met1 enclosure of mcon
+M1_5 = 60                  # met1 enclosure of mcon on two opposite edges
+M1_6 = 83_000              # least met1 area, nm^2 (0.083 um^2)
+# via 1
+VIA_1A = 150               # via size
+VIA_2 = 170                # via to via spacing
+VIA_4A = 55                # met1 enclosure of via
+VIA_5A = 85                # met1 enclosure of via on two opposite edges
+# metal 2
+M2_1 = 140                 # met2 width
+M2_2 = 140                 # met2 spacing
+M2_4 = 55                  # met2 enclosure of via
+M2_5 = 85                  # met2 enclosure of via on two opposite edges
+# implants
+NSD_5A = 125               # implant enclosure of diffusion or tap (nsd.5a, psd.5a alike)
+NSD_1 = 380                # implant width and spacing

@@ -1,0 +1,34 @@
+"""SPICE view: the cell's subcircuit on sky130_fd_pr devices with the drawn W, L and nf.
+
+W is the total width of a device (finger width times nf), in micrometres, as the kit's
+models read it (they scale by 1u)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..describe import Mirror, Mos
+
+
+def _device(name: str, d: str, g: str, s: str, b: str, mos: Mos, fingers: int) -> str:
+    w_um = mos.w.nm * fingers / 1000
+    return f"X{name} {d} {g} {s} {b} {mos.model} w={w_um:g} l={mos.l.nm / 1000:g} nf={fingers}"
+
+
+def mirror(cell: Mirror) -> str:
+    rail, body = cell.rail_net, cell.ring.net
+    p = cell.pairs_per_unit
+    lines = [
+        f"* {cell.name}: {cell.device.kind} current mirror 1:{cell.ratio}, row order {''.join(cell.order)},",
+        f"* {cell.dummies} dummy finger(s) at each row end; written by tekmatchcell.views.spice",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+        _device("diode", cell.diode_net, cell.diode_net, rail, body, cell.device, 2 * p),
+        _device("out", cell.output_net, cell.diode_net, rail, body, cell.device, 2 * p * cell.ratio),
+        _device("dummy", rail, rail, rail, body, cell.device, 2 * cell.dummies),
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write(text: str, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
