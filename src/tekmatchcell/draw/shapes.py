@@ -101,5 +101,9 @@ def column(low: int, high: int, size: int, space: int) -> list[int]:
     if n < 1:
         raise ValueError(f"no {size} nm cut fits between {low} and {high}")
     span = n * size + (n - 1) * space
-    start = snap_down(low + (high - low - span) // 2)
+    start = snap_up(low + (high - low - span) // 2)
+    if start + span > high:
+        start = snap_down(high - span)
+    if start < low:
+        raise ValueError(f"no {size} nm cut fits on the grid between {low} and {high}")
     return [start + i * pitch for i in range(n)]

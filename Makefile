@@ -1,0 +1,46 @@
+# tekmatchcell: build every view of every cell, and test.
+#   make        the GDS, SPICE and LEF views of every cell (build/gds, build/spice, build/lef)
+#   make test   the views, pytest, then `signoff run` on every configuration, whole;
+#               prints signoff/pending. Only a last line SIGNOFF PASS is signed off.
+
+VENV        := .venv
+PY          := $(VENV)/bin/python
+CONFIGS     := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all views gds spice lef test pytest signoff pending clean
+
+all: views
+
+# The three views come from one description each, in one pass.
+views gds spice lef: $(VENV)/.installed
+	$(PY) blocks/build_views.py build
+
+# The project's Python environment: gdstk, numpy and pytest, and the package itself.
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+pytest: $(VENV)/.installed
+	$(PY) -m pytest -q
+
+# Every configuration, whole; a FAIL or ERROR in any of them fails the target after all
+# have run. SIGNOFF OPEN (all that failed is pending) exits 0.
+signoff: views
+	@status=0; for config in $(RUN_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending: the open items"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+test: views pytest
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+mirror ratio error of every mirror cell, output held at the diode's voltage
+* Specification (shared architecture, section 1.3): mirror.ratio_error_pct, the worst
+* |Iout / (N * Iin) - 1| over every mirror cell, <= 1.0 % at every corner, after extraction.
+* Circuit: each mirror's input is fed its design current (blocks/primitives/sizing.py);
+* a unity-gain buffer holds its output at the diode's voltage, and a 0 V source in that
+* path reads the output current. One operating point per corner.
+Vsupply vdd 0 {vdd}
+* nfet 1:3 mirror, 25 uA in
+Iin_n3 vdd in_n3 25u
+Xn3 in_n3 out_n3 0 nmirror3
+Ehold_n3 hold_n3 0 in_n3 0 1
+Vsense_n3 hold_n3 out_n3 0
+* pfet 1:1 mirror (the detector's MP2/MP3 shape), 50 uA in
+Iin_p1 in_p1 0 50u
+Xp1 in_p1 out_p1 vdd pmirror1
+Ehold_p1 hold_p1 0 in_p1 0 1
+Vsense_p1 out_p1 hold_p1 0
+.control
+set num_threads=1
+op
+let err_n3 = 100 * abs(i(Vsense_n3) / (3 * 25u) - 1)
+let err_p1 = 100 * abs(i(Vsense_p1) / (1 * 50u) - 1)
+let worst = max(err_n3, err_p1)
+echo "ratio_error_pct_nmirror3 = $&err_n3"
+echo "ratio_error_pct_pmirror1 = $&err_p1"
+echo "ratio_error_pct = $&worst"
+.endc
+.end

@@ -1,0 +1,82 @@
+"""Sizing of the primitives' signed-off example instances.
+
+Specification (shared architecture, section 1.3): mirror ratio error after extraction
+<= 1.0 % at every corner (binding); mirror mismatch, 3 sigma of 40 samples, within
++-2 % (stretch).
+
+Method. Each unit device is sized from three targets: its current, its gm/Id, and the
+ratio mismatch that the stretch row allows, with margin.
+- Mismatch: sigma(dI/I) = (gm/Id) * A_VGS * sqrt(1/A_diode + 1/A_output), A the gate area
+  of a unit; the output of a 1:N mirror has N units, so the bracket is (1 + 1/N) / A_unit.
+- Current density: square law, W/L = 2 * Id / (KP * Vov^2) with Vov = 2 / (gm/Id).
+- Gate area and W/L give W and L; each unit's width is split over 2 * pairs_per_unit
+  fingers; L rounds to 10 nm and the finger width to the 5 nm grid.
+
+A_VGS is the gate-voltage mismatch constant of a pair at equal current. It comes from the
+run `make avt` (blocks/primitives/avt): 48 fixed-seed samples of a W = L = 2 um pair at
+10 uA, tt mismatch models, 27 C: sigma(dVgs) = 2.77 mV (nfet) and 4.54 mV (pfet), so
+A_VGS = sigma * sqrt(W*L / 2) = 3.9 mV*um (nfet) and 6.4 mV*um (pfet). KP is a
+square-law estimate for the sizing only (nfet 270 uA/V^2, pfet 70 uA/V^2); the mirror
+bench, not this estimate, judges the result.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from tekmatchcell.describe import Mirror, Mos, Ring, Side
+from tekmatchcell.primitives import mirror
+from tekmatchcell.units import Current, Length, nm, ua
+
+A_VGS_MV_UM = {"nfet": 3.9, "pfet": 6.4}
+KP_UA_PER_V2 = {"nfet": 270.0, "pfet": 70.0}
+RING = {"width": nm(290), "clearance": nm(300)}
+
+
+@dataclass(frozen=True)
+class MirrorTarget:
+    name: str
+    kind: str
+    ratio: int
+    i_in: Current
+    gm_over_id: float        # 1/V
+    sigma_pct: float         # one-sigma ratio mismatch aimed at
+    rail: str
+
+
+def unit_size(target: MirrorTarget) -> tuple[Length, Length]:
+    """(finger width, gate length) of one unit."""
+    sigma = target.sigma_pct / 100
+    area_um2 = (target.gm_over_id * A_VGS_MV_UM[target.kind] * 1e-3 / sigma) ** 2 * (1 + 1 / target.ratio)
+    vov = 2 / target.gm_over_id
+    w_over_l = 2 * target.i_in.a / (KP_UA_PER_V2[target.kind] * 1e-6 * vov ** 2)
+    w_um, l_um = math.sqrt(area_um2 * w_over_l), math.sqrt(area_um2 / w_over_l)
+    fingers = 2 * mirror.pairs_per_unit(target.ratio)
+    finger_nm = max(420, 5 * round(w_um * 1000 / fingers / 5))
+    l_nm = max(150, 10 * round(l_um * 1000 / 10))
+    return nm(finger_nm), nm(l_nm)
+
+
+def describe(target: MirrorTarget) -> Mirror:
+    w, l = unit_size(target)
+    return mirror.describe(target.name, Mos(target.kind, w, l), target.ratio,
+                           Ring(RING["width"], RING["clearance"], target.rail), dummies=1,
+                           pin_side=Side.NORTH)
+
+
+# The signed-off instances: an nfet 1:3 mirror, and a pfet 1:1 mirror shaped as the power
+# detector's MP2/MP3 (shared architecture, section 2), at the detector's branch current.
+TARGETS = (
+    MirrorTarget("nmirror3", "nfet", 3, ua(25), gm_over_id=8.0, sigma_pct=0.5, rail="vss"),
+    MirrorTarget("pmirror1", "pfet", 1, ua(50), gm_over_id=8.0, sigma_pct=0.5, rail="vdd"),
+)
+# Input currents of the benches, in the order of TARGETS (benches/mirror.sp uses them).
+BENCH_CURRENTS = {t.name: t.i_in for t in TARGETS}
+
+CELLS = tuple(describe(t) for t in TARGETS)
+
+if __name__ == "__main__":
+    for target, cell in zip(TARGETS, CELLS):
+        print(f"{cell.name}: {cell.device.kind} 1:{cell.ratio}, finger w = {cell.device.w.nm} nm, "
+              f"l = {cell.device.l.nm} nm, {2 * cell.pairs_per_unit} fingers a unit, "
+              f"order {''.join(cell.order)}, i_in = {target.i_in.ua:g} uA")

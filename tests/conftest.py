@@ -1,0 +1,7 @@
+"""Put the source tree on the import path, found from this file's place."""
+import sys
+from pathlib import Path
+
+SRC = Path(__file__).resolve().parent.parent / "src"
+if str(SRC) not in sys.path:
+    sys.path.insert(0, str(SRC))
