@@ -8,7 +8,7 @@ PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views gds spice lef test pytest signoff pending clean
+.PHONY: all views gds spice lef test pytest signoff pending avt clean
 
 all: views
 
@@ -41,6 +41,10 @@ pending:
 test: views pytest
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# The mismatch constants that the mirror sizing uses (48 fixed-seed samples; about a minute).
+avt:
+	blocks/primitives/avt/run.sh build/avt
 
 clean:
 	rm -rf build

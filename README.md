@@ -1,0 +1,49 @@
+# tekmatchcell
+
+Matched layout primitives for the SKY130 1.8 V devices (`sky130_fd_pr__nfet_01v8`,
+`__pfet_01v8`, `__res_xhigh_po`, `__cap_mim_m3_1`), and the 2.4 GHz blocks built from
+them: an RF power detector for output-power monitoring and a transmit/receive SPDT switch.
+The library draws its own devices with gdstk; no kit cell or PCell is copied.
+
+## Set-up and test
+
+Two commands set up a fresh machine and test it:
+
+    make          # every view of every cell: build/gds, build/spice, build/lef
+    make test     # the views, pytest, `signoff run` on every configuration, then signoff/pending
+
+`make` creates the project's venv (`.venv`, with gdstk, numpy and pytest) on first use.
+CI runs `.ci/run`, which installs what the project uses and calls `make test`.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). It runs DRC (the kit's KLayout
+  deck and Magic's full rules), LVS with sizes (Magic and netgen), extraction, the
+  benches over corners and mismatch, and the other checks of each configuration in
+  `signoff/`. **Only a last line `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that
+  everything that failed is on the list of open items, `signoff/pending`.
+- ngspice, Magic, netgen and KLayout, which `signoff` drives, and the sky130A kit under
+  `$PDK_ROOT`.
+- Python 3.11 with venv; make.
+
+## What is here
+
+| path | what |
+|---|---|
+| `src/tekmatchcell/` | the library: units, cell descriptions, SKY130 rules, drawing steps, primitives, views |
+| `blocks/` | sizing code and the build entry (`blocks/build_views.py`) that writes every cell's views |
+| `benches/` | ngspice decks, one per `[[bench]]` of a configuration |
+| `signoff/` | configurations (`primitives.toml`), the locked limits, `pending` and `met` |
+| `views/` | committed LEF and SPICE of the signed-off cells, checked equal to the built ones |
+| `tests/` | pytest; `tests/cases` written here, `tests/fixtures` taken from elsewhere |
+| `docs/review.md` | each design-review finding and the test or run that covers it |
+| `doc/design_review.rst` | cases of the second review of the plan, and what became of each |
+
+## Signed-off cells
+
+| cell | what | sizes |
+|---|---|---|
+| `nmirror3` | nfet current mirror 1:3, row ODOOOODO, one dummy at each end, p+ tap ring | 4 fingers a unit, 3.10 um by 4.19 um |
+| `pmirror1` | pfet current mirror 1:1 (the detector's MP2/MP3 shape), row DOOD, n-well with n+ tap ring | 4 fingers a unit, 17.31 um by 3.03 um |
+
+Their figures are in `signoff/met`, each with the run that made it.

@@ -1,0 +1,16 @@
+# The project's review table
+
+Each finding of the design review of the architecture (first round) that the work so far
+touches, and the test or run that covers it. Findings of parts not built yet are listed
+last, with the issue that will take them.
+
+| finding | what the project does | covered by |
+|---|---|---|
+| B1: simulation time sets the cost | The primitives' benches are single operating points. The whole `signoff run signoff/primitives.toml` (DRC, LVS, PEX, LEF, 9 mirror runs, 40 match samples) took 6.5 s of wall time on 8 cores (issue 2, run of 2026-12-20). | the issue 2 closing note; `.ci/run` |
+| B4: step 1 split | Issue 2 holds the central cells only: devices, guard ring, mirror, views, the `primitives` configuration, CI. The layout rule check and the diff pair are issue 3. | issues 2 and 3 |
+| E3, B5: no fresh simulation in pytest | pytest tests the library, the views and the pending list on what it builds in memory; no test runs ngspice. | `tests/` |
+| E4: a met row copied back | `signoff/met` lists every row met and dropped, with its run; a test fails when one is back in `signoff/pending`. | `tests/test_pending.py` |
+| O5: model load time | signoff writes the model section as `.include` lines; a mirror bench run, models and all, took under a second. | the issue 2 signoff run |
+
+Not touched yet: O1, O2, O3, O4, E2, E5, B2, B3 (the detector: issues of the detector
+design study and layout) and E1 (the switch: the SPDT issue).
