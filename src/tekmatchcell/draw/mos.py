@@ -62,6 +62,27 @@ def check_rules(row: Row) -> None:
     first, last = row.main
     if last - first < 3:
         raise ValueError("a row needs two finger pairs at least, so that the gate bar has a contact column")
+    _spacings_hold(row)
+
+
+def _spacings_hold(row: Row) -> None:
+    """The spacings that follow from the pitch and the fixed gaps, against their rules."""
+    l_nm = row.device.l.nm
+    derived = {
+        "poly.2 between fingers": (STRIP_NM, t.POLY_2),
+        "poly.2 from a dummy to the gate bar": (STRIP_NM, t.POLY_2),
+        "poly.7 source and drain extension": (STRIP_NM // 2, t.POLY_7 // 2),
+        "licon.5a across a strip": ((STRIP_NM - t.LICON_1) // 2, t.LICON_5A),
+        "licon.14 gate contact to diffusion": (GATE_GAP_NM + t.LICON_8A, t.LICON_14),
+        "npc.4 gate bar npc to gate": (GATE_GAP_NM + t.LICON_8A - t.LICON_15, t.NPC_4),
+        "li.3 between strips": (l_nm + STRIP_NM - t.LI_1, t.LI_3),
+        "m1.2 between strips": (l_nm + STRIP_NM - M1_STRIP_NM, t.M1_2),
+        "via.4a across a strip": ((M1_STRIP_NM - t.VIA_1A) // 2, t.VIA_4A),
+        "m1.4 across a strip": ((M1_STRIP_NM - t.CT_1) // 2, t.M1_4),
+    }
+    for rule, (have, least) in derived.items():
+        if have < least:
+            raise ValueError(f"{rule}: {have} nm is under {least} nm")
 
 
 def diffusion(d: Drawing, row: Row) -> None:
@@ -145,7 +166,9 @@ def dummy_gate_pads(d: Drawing, row: Row, pad_top: int) -> list[tuple[int, int]]
         for x in xs:
             d.add(t.LICON, x, cy0, x + t.LICON_1, pad_top)
         d.add(t.NPC, xs[0] - t.LICON_15, cy0 - t.LICON_15, xs[-1] + t.LICON_1 + t.LICON_15, pad_top + t.LICON_15)
-        d.add(t.LI, xs[0], cy0 - t.LI_5, xs[-1] + t.LICON_1, pad_top + t.LI_5)
+        li = d.add(t.LI, xs[0], cy0 - t.LI_5, xs[-1] + t.LICON_1, pad_top + t.LI_5)
+        if li.width * li.height < t.LI_6:
+            raise ValueError(f"dummy pad li of {li.width * li.height} nm^2 is under li.6")
         mx = snap_down((xs[0] + xs[-1] + t.LICON_1) // 2 - t.CT_1 // 2)
         my = snap_down((cy0 + pad_top) // 2 - t.CT_1 // 2)
         d.add(t.MCON, mx, my, mx + t.CT_1, my + t.CT_1)

@@ -34,6 +34,8 @@ def guard_ring(d: Drawing, ring: Ring, kind: str, inner: tuple[int, int, int, in
     w = ring.width.nm
     if w < t.LICON_1 + 2 * t.LICON_5C:
         raise ValueError(f"ring width {w} nm can't hold a licon (licon.5c)")
+    if w + 2 * t.NSD_5A < t.NSD_1:
+        raise ValueError(f"ring width {w} nm gives an implant under nsd.1 ({t.NSD_1} nm)")
     x0, y0, x1, y1 = inner[0] - w, inner[1] - w, inner[2] + w, inner[3] + w
     _loop(d, t.TAP, x0, y0, x1, y1, w, ring.net)
     implant = t.PSDM if kind == "nfet" else t.NSDM
@@ -46,5 +48,8 @@ def guard_ring(d: Drawing, ring: Ring, kind: str, inner: tuple[int, int, int, in
     m1_in = (w - m1_w) // 2
     _loop(d, t.MET1, x0 + m1_in, y0 + m1_in, x1 - m1_in, y1 - m1_in, m1_w, ring.net)
     if kind == "pfet":
-        d.add(t.NWELL, x0 - t.DIFFTAP_10, y0 - t.DIFFTAP_10, x1 + t.DIFFTAP_10, y1 + t.DIFFTAP_10, ring.net)
+        # the well reaches difftap.10 past the n+ tap, and so well past difftap.8 of the
+        # p+ diffusion inside the ring
+        grow = max(t.DIFFTAP_10, t.DIFFTAP_8)
+        d.add(t.NWELL, x0 - grow, y0 - grow, x1 + grow, y1 + grow, ring.net)
     return x0, y0, x1, y1

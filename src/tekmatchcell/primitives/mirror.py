@@ -17,8 +17,9 @@ from ..draw.ring import guard_ring
 from ..draw.shapes import Drawing, Label
 from ..tech import sky130 as t
 
-RAIL_NM = 300                        # met2 signal rail height (>= via + 2 * m2.5)
-RAIL_SPACE_NM = 200                  # between met2 rails (>= m2.2)
+RAIL_NM = 300                        # met2 signal rail height
+RAIL_SPACE_NM = 200                  # between met2 rails
+assert RAIL_NM >= t.VIA_1A + 2 * t.M2_4 and RAIL_SPACE_NM >= t.M2_2  # m2.4, m2.2; m2.5 holds along the rail
 SUPPLY_RAIL_NM = 300                 # met1 rail strip under the row
 
 
@@ -78,6 +79,8 @@ def draw(cell: Mirror) -> Drawing:
     _source_strips(d, row, cell, strip_m1, rail_bottom)
     core = d.bbox()
     clearance = cell.ring.clearance.nm
+    if clearance < t.DIFFTAP_3 or clearance < 2 * t.NSD_5A:
+        raise ValueError(f"ring clearance {clearance} nm is under difftap.3 or leaves the implants overlapping")
     inner = (core[0] - clearance, core[1] - clearance, core[2] + clearance, core[3] + clearance)
     outer = guard_ring(d, cell.ring, cell.device.kind, inner)
     _rails(d, row, cell, signal_rails, rail_bottom, rail_top, inner, outer)

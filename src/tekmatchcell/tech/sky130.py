@@ -45,7 +45,6 @@ LICON_1 = 170              # licon size
 LICON_2 = 170              # licon to licon spacing
 LICON_5A = 40              # diffusion enclosure of licon
 LICON_5C = 60              # diffusion enclosure of licon in one direction
-LICON_7 = 120              # tap enclosure of licon in one direction
 LICON_8 = 50               # poly enclosure of licon
 LICON_8A = 80              # poly enclosure of licon in one direction
 LICON_9 = 110              # licon on poly to psdm spacing
@@ -62,18 +61,14 @@ LI_6 = 56_100              # least li area, nm^2 (0.0561 um^2)
 CT_1 = 170                 # mcon size
 CT_2 = 190                 # mcon to mcon spacing
 # metal 1
-M1_1 = 140                 # met1 width
 M1_2 = 140                 # met1 spacing
 M1_4 = 30                  # met1 enclosure of mcon
 M1_5 = 60                  # met1 enclosure of mcon on two opposite edges
-M1_6 = 83_000              # least met1 area, nm^2 (0.083 um^2)
 # via 1
 VIA_1A = 150               # via size
-VIA_2 = 170                # via to via spacing
 VIA_4A = 55                # met1 enclosure of via
 VIA_5A = 85                # met1 enclosure of via on two opposite edges
 # metal 2
-M2_1 = 140                 # met2 width
 M2_2 = 140                 # met2 spacing
 M2_4 = 55                  # met2 enclosure of via
 M2_5 = 85                  # met2 enclosure of via on two opposite edges

@@ -9,9 +9,14 @@ from pathlib import Path
 from ..describe import Mirror, Mos
 
 
+def _um(length_nm: int) -> str:
+    """Whole nanometres as micrometres, every digit kept."""
+    text = f"{length_nm // 1000}.{length_nm % 1000:03d}".rstrip("0")
+    return text.rstrip(".")
+
+
 def _device(name: str, d: str, g: str, s: str, b: str, mos: Mos, fingers: int) -> str:
-    w_um = mos.w.nm * fingers / 1000
-    return f"X{name} {d} {g} {s} {b} {mos.model} w={w_um:g} l={mos.l.nm / 1000:g} nf={fingers}"
+    return f"X{name} {d} {g} {s} {b} {mos.model} w={_um(mos.w.nm * fingers)} l={_um(mos.l.nm)} nf={fingers}"
 
 
 def mirror(cell: Mirror) -> str:
