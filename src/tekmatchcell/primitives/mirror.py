@@ -72,7 +72,7 @@ def draw(cell: Mirror) -> Drawing:
     rail_top = min(y0 for y0, _ in strip_m1.values()) - t.M1_2
     pads = mos.dummy_gate_pads(d, row, pad_top=min(rail_top - t.M1_5 - t.CT_1 // 2 + t.LICON_1 // 2,
                                                    -t.NSD_5A - t.LICON_9))
-    rail_bottom = min(rail_top - SUPPLY_RAIL_NM, min(y for _, y in pads) - t.CT_1 // 2 - t.M1_5)
+    rail_bottom = min([rail_top - SUPPLY_RAIL_NM] + [y - t.CT_1 // 2 - t.M1_5 for _, y in pads])
     signal_rails = _signal_rails(cell, gate_y1)
     _gate_taps(d, row, cell, gate_y0, gate_y1, signal_rails)
     _drain_strips(d, row, cell, strip_m1, signal_rails)

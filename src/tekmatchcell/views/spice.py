@@ -26,6 +26,7 @@ def mirror(cell: Mirror) -> str:
         f"* {cell.name}: {cell.device.kind} current mirror 1:{cell.ratio}, row order {''.join(cell.order)},",
         f"* {cell.dummies} dummy finger(s) at each row end; written by tekmatchcell.views.spice",
         f".subckt {cell.name} {' '.join(cell.ports)}",
+        "* match: diode out",
         _device("diode", cell.diode_net, cell.diode_net, rail, body, cell.device, 2 * p),
         _device("out", cell.output_net, cell.diode_net, rail, body, cell.device, 2 * p * cell.ratio),
         _device("dummy", rail, rail, rail, body, cell.device, 2 * cell.dummies),
