@@ -1,9 +1,11 @@
-mirror ratio mismatch, one sample a run
+mirror ratio and diff pair offset mismatch, one sample a run
 * Specification (shared architecture, section 1.3): match.mirror_pct, the signed ratio
 * error Iout / (N * Iin) - 1 of the mirror cell, mean +- 3 sigma of 40 fixed-seed samples
 * within +-2 % (stretch). The mirror cell judged is pmirror1, the detector's MP2/MP3
 * shape; nmirror3's signed error is printed as mirror_pct_nmirror3 for the record.
-* Circuit as the mirror bench: design current in, output held at the diode's voltage.
+* match.diffpair_mv: the input-referred offset of ndiffpair, mean +- 3 sigma of 40
+* samples within +-3 mV (stretch), in the diffpair bench's circuit.
+* Circuits as the mirror and diffpair benches.
 Vsupply vdd 0 {vdd}
 Iin_n3 vdd in_n3 25u
 Xn3 in_n3 out_n3 0 nmirror3
@@ -13,6 +15,13 @@ Iin_p1 in_p1 0 50u
 Xp1 in_p1 out_p1 vdd pmirror1
 Ehold_p1 hold_p1 0 in_p1 0 1
 Vsense_p1 out_p1 hold_p1 0
+Vcm vcm 0 0.9
+Vinn inn vcm 0
+Itail tail 0 20u
+Rload_p vdd outp 30k
+Rload_n vdd outn 30k
+Eloop inp vcm outn outp 1000
+Xdp inp inn outp outn tail 0 ndiffpair
 .control
 set num_threads=1
 op
@@ -20,5 +29,7 @@ let err_n3 = 100 * (i(Vsense_n3) / (3 * 25u) - 1)
 let err_p1 = 100 * (i(Vsense_p1) / (1 * 50u) - 1)
 echo "mirror_pct_nmirror3 = $&err_n3"
 echo "mirror_pct = $&err_p1"
+let offset_mv = 1000 * (v(inp) - v(inn))
+echo "diffpair_mv = $&offset_mv"
 .endc
 .end

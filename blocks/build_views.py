@@ -13,20 +13,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from blocks.primitives import sizing  # noqa: E402
-from tekmatchcell.primitives import mirror  # noqa: E402
+from tekmatchcell.describe import DiffPair, Mirror  # noqa: E402
+from tekmatchcell.primitives import diffpair, mirror  # noqa: E402
 from tekmatchcell.views import gds, lef, spice  # noqa: E402
 
 SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER"}
+# per kind of cell: the module that draws it, and its SPICE view
+VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair)}
+
+
+def draw(cell):
+    return VIEWS[type(cell)][0].draw(cell)
+
+
+def netlist(cell) -> str:
+    return VIEWS[type(cell)][1](cell)
+
+
+def lef_text(cell, drawing) -> str:
+    return lef.lef(drawing, cell.ports, {cell.supply_net: SUPPLY_USE[cell.supply_net]})
 
 
 def build(out: Path) -> list[str]:
     built = []
     for cell in sizing.CELLS:
-        drawing = mirror.draw(cell)
+        drawing = draw(cell)
         gds.write(drawing, out / "gds" / f"{cell.name}.gds")
-        spice.write(spice.mirror(cell), out / "spice" / f"{cell.name}.spice")
-        lef.write(lef.lef(drawing, cell.ports, {cell.rail_net: SUPPLY_USE[cell.rail_net]}),
-                  out / "lef" / f"{cell.name}.lef")
+        spice.write(netlist(cell), out / "spice" / f"{cell.name}.spice")
+        lef.write(lef_text(cell, drawing), out / "lef" / f"{cell.name}.lef")
         built.append(cell.name)
     return built
 

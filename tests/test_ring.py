@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from blocks import build_views  # noqa: E402
 from blocks.primitives import sizing  # noqa: E402
 from tekmatchcell.describe import Side  # noqa: E402
 from tekmatchcell.draw.shapes import Drawing, Rect  # noqa: E402
@@ -119,21 +120,21 @@ def test_closure_helper_refuses_a_5nm_slot():
 
 @pytest.mark.parametrize("name", CELLS)
 def test_guard_ring_closes_round_the_diffusion(name):
-    d = mirror.draw(CELLS[name])
+    d = build_views.draw(CELLS[name])
     assert ring_closes_round(d.on(t.TAP), d.bbox(t.DIFF))
 
 
 @pytest.mark.parametrize("side", SIDES)
 @pytest.mark.parametrize("name", CELLS)
 def test_guard_ring_with_a_side_gone_is_open(name, side):
-    d = mirror.draw(CELLS[name])
+    d = build_views.draw(CELLS[name])
     opened = without(d, tap_sides(d)[side])
     assert not ring_closes_round(opened.on(t.TAP), opened.bbox(t.DIFF))
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_guard_ring_with_a_5nm_slot_is_open(name):
-    d = mirror.draw(CELLS[name])
+    d = build_views.draw(CELLS[name])
     bottom = tap_sides(d)["bottom"]
     cut = (bottom.x0 + bottom.x1) // 2 // GRID_NM * GRID_NM
     slotted = without(d, bottom)
@@ -155,14 +156,14 @@ def well_misses(d: Drawing) -> list[Rect]:
 
 @pytest.mark.parametrize("name", PFET_CELLS)
 def test_nwell_encloses_the_pfet_diffusion_and_tap(name):
-    d = mirror.draw(CELLS[name])
+    d = build_views.draw(CELLS[name])
     assert d.on(t.NWELL)
     assert well_misses(d) == []
 
 
 @pytest.mark.parametrize("name", PFET_CELLS)
 def test_nwell_5nm_short_misses_the_tap(name):
-    d = mirror.draw(CELLS[name])
+    d = build_views.draw(CELLS[name])
     (well,) = d.on(t.NWELL)
     short = without(d, well)
     short.rects.append(replace(well, x1=max(r.x1 for r in d.on(t.TAP)) + t.DIFFTAP_10 - GRID_NM))
@@ -176,7 +177,7 @@ def test_pfet_cells_exist():
 @pytest.mark.parametrize("side", Side, ids=lambda s: s.value)
 @pytest.mark.parametrize("name", CELLS)
 def test_every_rect_on_grid_inside_a_boundary_at_the_origin(name, side):
-    d = mirror.draw(replace(CELLS[name], pin_side=side))
+    d = build_views.draw(replace(CELLS[name], pin_side=side))
     assert all(v % GRID_NM == 0 for r in d.rects for v in box_of(r))
     (boundary,) = d.on(t.PR_BOUNDARY)
     assert (boundary.x0, boundary.y0) == (0, 0)

@@ -26,7 +26,7 @@ if str(ROOT) not in sys.path:
 
 from blocks import build_views  # noqa: E402
 from blocks.primitives import sizing  # noqa: E402
-from tekmatchcell.describe import Mos, Ring  # noqa: E402
+from tekmatchcell.describe import Mirror, Mos, Ring  # noqa: E402
 from tekmatchcell.draw.shapes import Drawing  # noqa: E402
 from tekmatchcell.primitives import mirror  # noqa: E402
 from tekmatchcell.tech import sky130 as t  # noqa: E402
@@ -34,6 +34,7 @@ from tekmatchcell.units import nm  # noqa: E402
 from tekmatchcell.views import gds, lef, spice  # noqa: E402
 
 CELLS = {cell.name: cell for cell in sizing.CELLS}
+MIRRORS = [cell for cell in sizing.CELLS if isinstance(cell, Mirror)]
 ROUTING = (t.LI, t.MET1, t.MET2)
 
 # sizing.CELLS are both odd ratios (two pairs a unit); a 1:2 mirror is the even case.
@@ -43,8 +44,7 @@ EVEN_RATIO = mirror.describe("nmirror2", Mos("nfet", nm(840), nm(500)), 2,
 
 def lef_of(cell) -> str:
     """The LEF as the build writes it."""
-    supplies = {cell.rail_net: build_views.SUPPLY_USE[cell.rail_net]}
-    return lef.lef(mirror.draw(cell), cell.ports, supplies)
+    return build_views.lef_text(cell, build_views.draw(cell))
 
 
 def first_difference(committed: str, fresh: str) -> str:
@@ -73,11 +73,11 @@ def spice_devices(text: str) -> dict[str, dict]:
 
 @pytest.mark.parametrize("cell", [*sizing.CELLS, EVEN_RATIO], ids=lambda c: c.name)
 def test_spice_subckt_ports_are_the_cell_ports_in_order(cell):
-    subckt = [line.split() for line in spice.mirror(cell).splitlines() if line.startswith(".subckt")]
+    subckt = [line.split() for line in build_views.netlist(cell).splitlines() if line.startswith(".subckt")]
     assert subckt == [[".subckt", cell.name, *cell.ports]]
 
 
-@pytest.mark.parametrize("cell", [*sizing.CELLS, EVEN_RATIO], ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", [*MIRRORS, EVEN_RATIO], ids=lambda c: c.name)
 def test_spice_devices_carry_the_drawn_fingers(cell):
     devices = spice_devices(spice.mirror(cell))
     diode, out, dummy = devices["diode"], devices["out"], devices["dummy"]
@@ -87,7 +87,7 @@ def test_spice_devices_carry_the_drawn_fingers(cell):
     assert (out["nf"], out["w_nm"]) == (cell.ratio * diode["nf"], cell.ratio * diode["w_nm"])
     assert diode["g"] == out["g"] == cell.diode_net
     assert diode["d"] == cell.diode_net and out["d"] == cell.output_net
-    assert dummy["d"] == dummy["g"] == dummy["s"] == cell.rail_net
+    assert dummy["d"] == dummy["g"] == dummy["s"] == cell.supply_net
 
 
 @pytest.mark.parametrize("finger_nm", [4_999_995, 5_000_005], ids=["w_9999.99um", "w_10000.01um"])
@@ -123,7 +123,7 @@ def lef_rect_text(r) -> str:
 
 @pytest.mark.parametrize("name", CELLS)
 def test_lef_size_is_the_pr_boundary_in_um(name):
-    (boundary,) = mirror.draw(CELLS[name]).on(t.PR_BOUNDARY)
+    (boundary,) = build_views.draw(CELLS[name]).on(t.PR_BOUNDARY)
     size = re.findall(r"^  SIZE (\S+) BY (\S+) ;$", lef_of(CELLS[name]), re.MULTILINE)
     assert size == [(f"{boundary.width / 1000:.3f}", f"{boundary.height / 1000:.3f}")]
 
@@ -134,15 +134,15 @@ def test_lef_has_a_pin_for_every_port_and_a_use_for_the_supply(name):
     text = lef_of(cell)
     uses = dict(re.findall(r"^  PIN (\S+)\n    DIRECTION INOUT ;\n    USE (\S+) ;$", text, re.MULTILINE))
     assert list(uses) == list(cell.ports)
-    assert uses[cell.rail_net] in ("GROUND", "POWER")
-    assert uses[cell.rail_net] == build_views.SUPPLY_USE[cell.rail_net]
-    assert all(uses[port] == "SIGNAL" for port in cell.ports if port != cell.rail_net)
+    assert uses[cell.supply_net] in ("GROUND", "POWER")
+    assert uses[cell.supply_net] == build_views.SUPPLY_USE[cell.supply_net]
+    assert all(uses[port] == "SIGNAL" for port in cell.ports if port != cell.supply_net)
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_lef_holds_every_routing_rect_once_in_a_pin_or_obs(name):
     cell = CELLS[name]
-    drawing = mirror.draw(cell)
+    drawing = build_views.draw(cell)
     drawn = Counter((t.LEF_NAME[r.layer], lef_rect_text(r)) for r in drawing.on(*ROUTING))
     found = lef_rects(lef_of(cell))
     written = Counter()
@@ -185,7 +185,7 @@ def nm_box(polygon) -> tuple[int, int, int, int]:
 @pytest.mark.parametrize("name", CELLS)
 def test_gds_top_cell_has_a_label_and_a_pin_per_port(name, tmp_path):
     cell = CELLS[name]
-    drawing = mirror.draw(cell)
+    drawing = build_views.draw(cell)
     path = tmp_path / f"{name}.gds"
     gds.write(drawing, path)
     (top,) = gdstk.read_gds(str(path)).top_level()
@@ -205,7 +205,7 @@ def test_gds_top_cell_has_a_label_and_a_pin_per_port(name, tmp_path):
 
 
 def test_gds_of_one_drawing_is_the_same_bytes_twice(tmp_path):
-    drawing = mirror.draw(sizing.CELLS[0])
+    drawing = build_views.draw(sizing.CELLS[0])
     gds.write(drawing, tmp_path / "first.gds")
     gds.write(drawing, tmp_path / "second.gds")
     assert (tmp_path / "first.gds").read_bytes() == (tmp_path / "second.gds").read_bytes()
@@ -216,7 +216,7 @@ def test_gds_of_one_drawing_is_the_same_bytes_twice(tmp_path):
 @pytest.mark.parametrize("name", CELLS)
 def test_committed_spice_is_the_fresh_spice(name):
     committed = (ROOT / "views" / "spice" / f"{name}.spice").read_text()
-    fresh = spice.mirror(CELLS[name])
+    fresh = build_views.netlist(CELLS[name])
     assert committed == fresh, first_difference(committed, fresh)
 
 

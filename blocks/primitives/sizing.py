@@ -2,12 +2,14 @@
 
 Specification (shared architecture, section 1.3): mirror ratio error after extraction
 <= 1.0 % at every corner (binding); mirror mismatch, 3 sigma of 40 samples, within
-+-2 % (stretch).
++-2 % (stretch); diff pair systematic offset within +-0.5 mV (binding) and its mismatch,
+3 sigma of 40 samples, within +-3 mV (stretch).
 
 Method. Each unit device is sized from three targets: its current, its gm/Id, and the
 ratio mismatch that the stretch row allows, with margin.
 - Mismatch: sigma(dI/I) = (gm/Id) * A_VGS * sqrt(1/A_diode + 1/A_output), A the gate area
   of a unit; the output of a 1:N mirror has N units, so the bracket is (1 + 1/N) / A_unit.
+  A diff pair's input offset is sigma(dVgs) = A_VGS * sqrt(2 / A_device).
 - Current density: square law, W/L = 2 * Id / (KP * Vov^2) with Vov = 2 / (gm/Id).
 - Gate area and W/L give W and L; each unit's width is split over 2 * pairs_per_unit
   fingers; L rounds to 10 nm and the finger width to the 5 nm grid.
@@ -24,8 +26,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from tekmatchcell.describe import Mirror, Mos, Ring, Side
-from tekmatchcell.primitives import mirror
+from tekmatchcell.describe import DiffPair, Mirror, Mos, Ring, Side
+from tekmatchcell.primitives import diffpair, mirror
 from tekmatchcell.units import Current, Length, nm, ua
 
 A_VGS_MV_UM = {"nfet": 3.9, "pfet": 6.4}
@@ -73,10 +75,50 @@ TARGETS = (
 # Input currents of the benches, in the order of TARGETS (benches/mirror.sp uses them).
 BENCH_CURRENTS = {t.name: t.i_in for t in TARGETS}
 
-CELLS = tuple(describe(t) for t in TARGETS)
+
+
+@dataclass(frozen=True)
+class PairTarget:
+    name: str
+    kind: str
+    i_tail: Current
+    gm_over_id: float        # 1/V, each device at half the tail current
+    sigma_mv: float          # one-sigma input offset aimed at
+    body: str
+
+
+def pair_size(target: PairTarget) -> tuple[Length, Length, int]:
+    """(finger width, gate length, pairs a device) of the diff pair."""
+    area_um2 = 2 * (A_VGS_MV_UM[target.kind] / target.sigma_mv) ** 2
+    vov = 2 / target.gm_over_id
+    w_over_l = 2 * (target.i_tail.a / 2) / (KP_UA_PER_V2[target.kind] * 1e-6 * vov ** 2)
+    w_um, l_um = math.sqrt(area_um2 * w_over_l), math.sqrt(area_um2 / w_over_l)
+    pairs = 2                                   # ABBA
+    finger_nm = max(420, 5 * round(w_um * 1000 / (2 * pairs) / 5))
+    l_nm = max(150, 10 * round(l_um * 1000 / 10))
+    return nm(finger_nm), nm(l_nm), pairs
+
+
+def describe_pair(target: PairTarget) -> DiffPair:
+    w, l, pairs = pair_size(target)
+    return diffpair.describe(target.name, Mos(target.kind, w, l), pairs,
+                             Ring(RING["width"], RING["clearance"], target.body), dummies=1,
+                             pin_side=Side.NORTH)
+
+
+# An nfet input pair at 20 uA of tail current: the stretch row allows 3 mV at 3 sigma, so
+# one sigma of 0.9 mV is aimed at.
+PAIR_TARGETS = (PairTarget("ndiffpair", "nfet", ua(20), gm_over_id=12.0, sigma_mv=0.9, body="vss"),)
+BENCH_TAIL_CURRENTS = {t.name: t.i_tail for t in PAIR_TARGETS}
+
+CELLS = tuple(describe(t) for t in TARGETS) + tuple(describe_pair(t) for t in PAIR_TARGETS)
 
 if __name__ == "__main__":
     for target, cell in zip(TARGETS, CELLS):
         print(f"{cell.name}: {cell.device.kind} 1:{cell.ratio}, finger w = {cell.device.w.nm} nm, "
               f"l = {cell.device.l.nm} nm, {2 * cell.pairs_per_unit} fingers a unit, "
               f"order {''.join(cell.order)}, i_in = {target.i_in.ua:g} uA")
+    for target, cell in zip(PAIR_TARGETS, CELLS[len(TARGETS):]):
+        print(f"{cell.name}: {cell.device.kind} pair, finger w = {cell.device.w.nm} nm, "
+              f"l = {cell.device.l.nm} nm, {2 * cell.pairs_per_device} fingers a device, "
+              f"order {''.join(cell.order)}, i_tail = {target.i_tail.ua:g} uA")

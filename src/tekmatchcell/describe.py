@@ -100,5 +100,62 @@ class Mirror:
         return self.ring.net
 
     @property
+    def supply_net(self) -> str:
+        """The supply port: the sources' rail, which the ring ties to."""
+        return self.ring.net
+
+    @property
     def ports(self) -> tuple[str, ...]:
         return (self.diode_net, self.output_net, self.rail_net)
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    """A differential pair in one common-centroid row of finger pairs.
+
+    `order` lists the finger pairs along the row ("A" the device whose gate is inp and
+    drain outn, "B" the one whose gate is inn and drain outp). Each pair shares its drain
+    and has its own gate bar. The row ends with `dummies` dummy fingers, gates tied to the
+    ring's net, sources and drains on the tail. There is no tail device in the cell: the
+    tail is a port.
+    """
+    name: str
+    device: Mos
+    pairs_per_device: int       # finger pairs in each input device
+    order: tuple[str, ...]      # row order of the finger pairs
+    dummies: int                # dummy fingers at each row end
+    ring: Ring
+    pin_side: Side              # side of the cell that the gate and tail rails run along
+    inp: str = "inp"
+    inn: str = "inn"
+    outp: str = "outp"
+    outn: str = "outn"
+    tail: str = "tail"
+
+    def __post_init__(self):
+        name = f"DiffPair {self.name}"
+        if not isinstance(self.device, Mos) or not isinstance(self.ring, Ring):
+            raise UnitError(f"{name}: device must be a Mos and ring a Ring")
+        count(name, "pairs_per_device", self.pairs_per_device)
+        count(name, "dummies", self.dummies)
+        if not isinstance(self.pin_side, Side):
+            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
+        want = {"A": self.pairs_per_device, "B": self.pairs_per_device}
+        have = {key: tuple(self.order).count(key) for key in want}
+        if have != want or len(self.order) != 2 * self.pairs_per_device:
+            raise UnitError(f"{name}.order = {self.order} needs {want} pairs of A and B")
+        if not is_common_centroid(self.order):
+            raise UnitError(f"{name}.order = {''.join(self.order)} is not common-centroid")
+
+    @property
+    def body_net(self) -> str:
+        return self.ring.net
+
+    @property
+    def supply_net(self) -> str:
+        """The supply port: the body, which the ring and the dummy gates tie to."""
+        return self.ring.net
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.inp, self.inn, self.outp, self.outn, self.tail, self.body_net)

@@ -13,16 +13,16 @@ MACRO nmirror3
     PORT
       LAYER met1 ;
         RECT 14.260 4.590 14.520 5.560 ;
-        RECT 18.730 1.185 18.990 5.560 ;
+        RECT 18.730 1.185 18.990 6.060 ;
         RECT 23.200 4.590 23.460 5.560 ;
         RECT 32.140 4.590 32.400 5.560 ;
         RECT 41.080 4.590 41.340 5.560 ;
         RECT 50.020 4.590 50.280 5.560 ;
         RECT 58.960 4.590 59.220 5.560 ;
-        RECT 63.430 1.185 63.690 5.560 ;
+        RECT 63.430 1.185 63.690 6.060 ;
         RECT 67.900 4.590 68.160 5.560 ;
       LAYER met2 ;
-        RECT 0.850 5.250 81.570 5.550 ;
+        RECT 0.820 5.250 81.600 5.550 ;
     END
   END in
   PIN out
@@ -37,7 +37,7 @@ MACRO nmirror3
         RECT 54.490 1.185 54.750 6.060 ;
         RECT 72.370 1.185 72.630 6.060 ;
       LAYER met2 ;
-        RECT 0.850 5.750 81.570 6.050 ;
+        RECT 0.820 5.750 81.600 6.050 ;
     END
   END out
   PIN vss

@@ -12,13 +12,13 @@ MACRO pmirror1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 7.525 1.325 7.785 19.825 ;
+        RECT 7.525 1.325 7.785 20.325 ;
         RECT 10.835 18.855 11.095 19.825 ;
         RECT 17.455 18.855 17.715 19.825 ;
         RECT 24.075 18.855 24.335 19.825 ;
-        RECT 27.385 1.325 27.645 19.825 ;
+        RECT 27.385 1.325 27.645 20.325 ;
       LAYER met2 ;
-        RECT 0.905 19.515 34.265 19.815 ;
+        RECT 0.875 19.515 34.295 19.815 ;
     END
   END in
   PIN out
@@ -29,7 +29,7 @@ MACRO pmirror1
         RECT 14.145 1.325 14.405 20.325 ;
         RECT 20.765 1.325 21.025 20.325 ;
       LAYER met2 ;
-        RECT 0.905 20.015 34.265 20.315 ;
+        RECT 0.875 20.015 34.295 20.315 ;
     END
   END out
   PIN vdd

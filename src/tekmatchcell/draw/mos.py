@@ -61,7 +61,7 @@ def check_rules(row: Row) -> None:
         raise ValueError("gate length must be a multiple of 10 nm so that finger centres stay on grid")
     first, last = row.main
     if last - first < 3:
-        raise ValueError("a row needs two finger pairs at least, so that the gate bar has a contact column")
+        raise ValueError("a row needs two finger pairs at least")
     _spacings_hold(row)
 
 
@@ -139,10 +139,41 @@ def gates(d: Drawing, row: Row, gate_net: str) -> tuple[int, int]:
     return cy, cy + t.LICON_1
 
 
-def dummy_gate_pads(d: Drawing, row: Row, pad_top: int) -> list[tuple[int, int]]:
+def pair_gates(d: Drawing, row: Row, pair_nets: tuple[str, ...]) -> list[tuple[int, int, int]]:
+    """Poly fingers with one gate bar for each finger pair, so that pairs can take different
+    gate nets; the bar's contact sits over the pair's shared drain strip.
+
+    Returns, per pair, (x of its contact column, y0, y1 of the contact)."""
+    bar_y0 = row.w + GATE_GAP_NM
+    bar_y1 = bar_y0 + GATE_BAR_NM
+    first, _ = row.main
+    for i, dummy in enumerate(row.finger_is_dummy):
+        x0, x1 = row.finger_x(i)
+        if dummy:
+            d.add(t.POLY, x0, -t.POLY_8, x1, row.w + t.POLY_8)
+    contacts = []
+    cy = bar_y0 + t.LICON_8A
+    for q, net in enumerate(pair_nets):
+        left, right = first + 2 * q, first + 2 * q + 1
+        for i in (left, right):
+            x0, x1 = row.finger_x(i)
+            d.add(t.POLY, x0, -t.POLY_8, x1, bar_y1, net)
+        d.add(t.POLY, row.finger_x(left)[0], bar_y0, row.finger_x(right)[1], bar_y1, net)
+        x = row.strip_x(right)
+        d.add(t.LICON, x - t.LICON_1 // 2, cy, x + t.LICON_1 // 2, cy + t.LICON_1)
+        d.add(t.NPC, x - t.LICON_1 // 2 - t.LICON_15, cy - t.LICON_15,
+              x + t.LICON_1 // 2 + t.LICON_15, cy + t.LICON_1 + t.LICON_15)
+        d.add(t.LI, x - t.LICON_1 // 2 - t.LI_5, cy, x + t.LICON_1 // 2 + t.LI_5, cy + t.LI_1, net)
+        contacts.append((x, cy, cy + t.LICON_1))
+    return contacts
+
+
+def dummy_gate_pads(d: Drawing, row: Row, pad_top: int, net: str | None = None,
+                    with_mcon: bool = True) -> list[tuple[int, int]]:
     """Tie each row end's dummy gates together in a poly pad below the diffusion.
 
-    pad_top is the top of the pad's contact. Returns the (x, y) centre of each pad's mcon."""
+    pad_top is the top of the pad's contact. Returns the (x, y) centre of each pad's
+    contact, where an mcon is drawn when with_mcon is set."""
     ends, run = [], []
     for i, dummy in enumerate(row.finger_is_dummy):
         if dummy:
@@ -166,11 +197,12 @@ def dummy_gate_pads(d: Drawing, row: Row, pad_top: int) -> list[tuple[int, int]]
         for x in xs:
             d.add(t.LICON, x, cy0, x + t.LICON_1, pad_top)
         d.add(t.NPC, xs[0] - t.LICON_15, cy0 - t.LICON_15, xs[-1] + t.LICON_1 + t.LICON_15, pad_top + t.LICON_15)
-        li = d.add(t.LI, xs[0], cy0 - t.LI_5, xs[-1] + t.LICON_1, pad_top + t.LI_5)
+        li = d.add(t.LI, xs[0], cy0 - t.LI_5, xs[-1] + t.LICON_1, pad_top + t.LI_5, net)
         if li.width * li.height < t.LI_6:
             raise ValueError(f"dummy pad li of {li.width * li.height} nm^2 is under li.6")
         mx = snap_down((xs[0] + xs[-1] + t.LICON_1) // 2 - t.CT_1 // 2)
         my = snap_down((cy0 + pad_top) // 2 - t.CT_1 // 2)
-        d.add(t.MCON, mx, my, mx + t.CT_1, my + t.CT_1)
+        if with_mcon:
+            d.add(t.MCON, mx, my, mx + t.CT_1, my + t.CT_1)
         centres.append((mx + t.CT_1 // 2, my + t.CT_1 // 2))
     return centres

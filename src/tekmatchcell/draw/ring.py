@@ -53,3 +53,13 @@ def guard_ring(d: Drawing, ring: Ring, kind: str, inner: tuple[int, int, int, in
         grow = max(t.DIFFTAP_10, t.DIFFTAP_8)
         d.add(t.NWELL, x0 - grow, y0 - grow, x1 + grow, y1 + grow, ring.net)
     return x0, y0, x1, y1
+
+
+def guard_ring_around(d: Drawing, ring: Ring, kind: str) -> tuple[tuple[int, int, int, int], tuple[int, int, int, int]]:
+    """The ring around everything drawn so far, `ring.clearance` away. Returns (inner, outer) boxes."""
+    clearance = ring.clearance.nm
+    if clearance < t.DIFFTAP_3 or clearance < 2 * t.NSD_5A:
+        raise ValueError(f"ring clearance {clearance} nm is under difftap.3 or leaves the implants overlapping")
+    core = d.bbox()
+    inner = (core[0] - clearance, core[1] - clearance, core[2] + clearance, core[3] + clearance)
+    return inner, guard_ring(d, ring, kind, inner)

@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..describe import Mirror, Mos
+from ..describe import DiffPair, Mirror, Mos
 
 
 def _um(length_nm: int) -> str:
@@ -30,6 +30,21 @@ def mirror(cell: Mirror) -> str:
         _device("diode", cell.diode_net, cell.diode_net, rail, body, cell.device, 2 * p),
         _device("out", cell.output_net, cell.diode_net, rail, body, cell.device, 2 * p * cell.ratio),
         _device("dummy", rail, rail, rail, body, cell.device, 2 * cell.dummies),
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def diffpair(cell: DiffPair) -> str:
+    p, body = cell.pairs_per_device, cell.body_net
+    lines = [
+        f"* {cell.name}: {cell.device.kind} differential pair, row order {''.join(cell.order)},",
+        f"* {cell.dummies} dummy finger(s) at each row end; written by tekmatchcell.views.spice",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+        "* match: a b",
+        _device("a", cell.outn, cell.inp, cell.tail, body, cell.device, 2 * p),
+        _device("b", cell.outp, cell.inn, cell.tail, body, cell.device, 2 * p),
+        _device("dummy", cell.tail, body, cell.tail, body, cell.device, 2 * cell.dummies),
         ".ends",
     ]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,109 @@
+"""Differential pair in one common-centroid row: ABBA, (ABBA)(ABBA), ...
+
+The unit is a pair of fingers that share a drain and a gate bar. Each input device has an
+even number of pairs, laid ABBA so that both centroids fall at the row's centre.
+
+Layout, bottom to top: the two drain rails on met2 under the row, the finger row, the gate
+bars, then the gate rails and the tail rail on met2. Every drain strip crosses both drain
+rails and every gate strip both gate rails, so the wiring of A and B is alike. The dummy
+fingers' gates reach the ring through li.
+"""
+from __future__ import annotations
+
+from ..describe import DiffPair, Mos, Ring, Side
+from ..draw import mos
+from ..draw.mos import Row
+from ..draw.ring import guard_ring_around
+from ..draw.route import RAIL_SPACE_NM, boundary, draw_rails, stack_rails, strip_to_rails
+from ..draw.shapes import Drawing, Label
+from ..tech import sky130 as t
+
+
+def centroid_order(pairs_per_device: int) -> tuple[str, ...]:
+    """(ABBA) repeated: both devices' centroids at the row's centre."""
+    if pairs_per_device % 2:
+        raise ValueError(f"{pairs_per_device} pairs a device can't lie ABBA; give an even count")
+    return ("A", "B", "B", "A") * (pairs_per_device // 2)
+
+
+def describe(name: str, device: Mos, pairs_per_device: int, ring: Ring, dummies: int = 1,
+             pin_side: Side = Side.NORTH) -> DiffPair:
+    return DiffPair(name=name, device=device, pairs_per_device=pairs_per_device,
+                    order=centroid_order(pairs_per_device), dummies=dummies, ring=ring, pin_side=pin_side)
+
+
+def row_of(cell: DiffPair) -> Row:
+    drains = {"A": cell.outn, "B": cell.outp}
+    strips = [cell.tail] * (cell.dummies + 1)
+    for pair in cell.order:
+        strips += [drains[pair], cell.tail]
+    strips += [cell.tail] * cell.dummies
+    fingers = [True] * cell.dummies + [False] * (2 * len(cell.order)) + [True] * cell.dummies
+    return Row(cell.device, tuple(strips), tuple(fingers))
+
+
+def draw(cell: DiffPair) -> Drawing:
+    d = Drawing(cell.name)
+    row = row_of(cell)
+    mos.check_rules(row)
+    mos.diffusion(d, row)
+    mos.implant(d, row)
+    strip_m1 = mos.strip_contacts(d, row)
+    gate_nets = tuple(cell.inp if pair == "A" else cell.inn for pair in cell.order)
+    contacts = mos.pair_gates(d, row, gate_nets)
+    li_bottom = min(r.y0 for r in d.on(t.LI))
+    pad_top = min(-t.NSD_5A - t.LICON_9, li_bottom - t.LI_3 - t.LI_5)
+    pads = mos.dummy_gate_pads(d, row, pad_top=pad_top, net=cell.body_net, with_mcon=False)
+    gate_top = contacts[0][2]
+    top_rails = stack_rails((cell.inp, cell.inn, cell.tail), gate_top + t.CT_1 + t.M1_5 + RAIL_SPACE_NM)
+    drain_top = min(y0 for y0, _ in strip_m1.values()) - RAIL_SPACE_NM
+    drain_rails = stack_rails((cell.outp, cell.outn), drain_top, upward=False)
+    _gate_strips(d, contacts, gate_nets, top_rails, cell)
+    _drain_strips(d, row, cell, strip_m1, drain_rails)
+    _tail_strips(d, row, cell, strip_m1, top_rails)
+    inner, _ = guard_ring_around(d, cell.ring, cell.device.kind)
+    _dummy_gates_to_ring(d, row, pads, inner, cell)
+    x0 = row.strip_x(0)
+    x1 = row.strip_x(len(row.strip_nets) - 1)
+    draw_rails(d, {**top_rails, **drain_rails}, x0, x1)
+    _ring_label(d, cell)
+    boundary(d, flip_y=cell.pin_side is Side.SOUTH)
+    return d
+
+
+def _gate_strips(d, contacts, gate_nets, rails, cell: DiffPair) -> None:
+    """mcon on each pair's gate li, met1 up across both gate rails, a via on its own."""
+    gate_rails = [rails[cell.inp], rails[cell.inn]]
+    for (x, y0, y1), net in zip(contacts, gate_nets):
+        d.add(t.MCON, x - t.CT_1 // 2, y0, x + t.CT_1 // 2, y1)
+        strip_to_rails(d, x, y0 - t.M1_5, rails[net], gate_rails, net)
+
+
+def _drain_strips(d, row: Row, cell: DiffPair, strip_m1, rails) -> None:
+    for j, net in enumerate(row.strip_nets):
+        if net != cell.tail:
+            strip_to_rails(d, row.strip_x(j), strip_m1[j][1], rails[net], list(rails.values()), net)
+
+
+def _tail_strips(d, row: Row, cell: DiffPair, strip_m1, rails) -> None:
+    for j, net in enumerate(row.strip_nets):
+        if net == cell.tail:
+            strip_to_rails(d, row.strip_x(j), strip_m1[j][0], rails[cell.tail], [rails[cell.tail]], net)
+
+
+def _dummy_gates_to_ring(d, row: Row, pads, inner, cell: DiffPair) -> None:
+    """li from each dummy pad out to the ring's li, at the pad's height."""
+    li_in = (cell.ring.width.nm - t.LI_1) // 2
+    for x, y in pads:
+        y0, y1 = y - t.LICON_1 // 2 - t.LI_5, y + t.LICON_1 // 2 + t.LI_5
+        if x < row.strip_x(len(row.strip_nets) - 1) // 2:
+            d.add(t.LI, inner[0] - t.LI_1 - li_in, y0, x, y1, cell.body_net)
+        else:
+            d.add(t.LI, x, y0, inner[2] + t.LI_1 + li_in, y1, cell.body_net)
+
+
+def _ring_label(d, cell: DiffPair) -> None:
+    """The body port: a label on the ring's met1 at its lower left."""
+    ring = [r for r in d.on(t.MET1) if r.net == cell.body_net]
+    left = min(ring, key=lambda r: (r.x0, r.y0))
+    d.labels.append(Label(cell.body_net, left))

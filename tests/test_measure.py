@@ -1,0 +1,90 @@
+"""The measurement readers of src/tekmatchcell/measure/ngspice.py and the diffpair bench's
+second path, on files written here (tests/cases/wrdata_diffpair_op.txt is a hand-written
+three-point table in the layout of ngspice's wrdata: scale and value for each vector)."""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tekmatchcell.measure.ngspice import MeasureError, at, printed, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "wrdata_diffpair_op.txt"
+NAMES = ("inp", "inn", "outp", "outn")
+
+
+def test_table_columns_by_name():
+    table = read_wrdata(CASE, NAMES)
+    assert list(table["scale"]) == [0.899, 0.9, 0.901]
+    assert table["inp"][1] == pytest.approx(0.89995789)
+    assert table["outn"][0] == pytest.approx(1.500001)
+
+
+def test_offset_at_the_common_mode_by_hand():
+    # by hand: inp - inn at 0.9 V is 0.89995789 - 0.9 = -42.11 uV = -0.04211 mV
+    table = read_wrdata(CASE, NAMES)
+    assert 1000 * (at(table, "inp", 0.9) - at(table, "inn", 0.9)) == pytest.approx(-0.04211, abs=1e-9)
+
+
+def test_a_sweep_point_the_table_lacks_is_an_error():
+    with pytest.raises(MeasureError, match="0 points"):
+        at(read_wrdata(CASE, NAMES), "inp", 0.9005)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("0.9 0.8 0.9\n", "columns"),
+    ("0.9 abc 0.9 0.9 0.9 0.9 0.9 0.9\n", "not a row of numbers"),
+    ("0.9 nan 0.9 0.9 0.9 0.9 0.9 0.9\n", "not finite"),
+])
+def test_garbled_tables_are_errors(tmp_path, text, message):
+    bad = tmp_path / "op.txt"
+    bad.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(bad, NAMES)
+
+
+def test_a_missing_table_is_an_error(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        read_wrdata(tmp_path / "none.txt", NAMES)
+
+
+def test_printed_takes_the_last_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("offset_mv_meas = 1.5\nnoise\noffset_mv_meas = -0.25\n")
+    assert printed(log, "offset_mv_meas") == -0.25
+
+
+@pytest.mark.parametrize("text", ["other = 1\n", "offset_mv_meas = \n", "offset_mv_meas = abc\n"])
+def test_a_missing_or_garbled_printed_value_is_an_error(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError):
+        printed(log, "offset_mv_meas")
+
+
+def _post(folder: Path) -> subprocess.CompletedProcess:
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "diffpair_post.py")],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def test_post_prints_both_figures(tmp_path):
+    (tmp_path / "diffpair_op.txt").write_text(CASE.read_text())
+    (tmp_path / "run.log").write_text("offset_mv_meas = -0.04212\n")
+    done = _post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(lines["offset_mv"]) == pytest.approx(-0.04211, abs=1e-9)
+    assert float(lines["offset_twice_mv"]) == pytest.approx(1e-5, abs=1e-9)
+
+
+def test_post_fails_without_the_meas_line(tmp_path):
+    (tmp_path / "diffpair_op.txt").write_text(CASE.read_text())
+    (tmp_path / "run.log").write_text("nothing printed\n")
+    done = _post(tmp_path)
+    assert done.returncode != 0 and "offset_mv = " not in done.stdout
