@@ -1,14 +1,16 @@
 # tekmatchcell: build every view of every cell, and test.
 #   make        the GDS, SPICE and LEF views of every cell (build/gds, build/spice, build/lef)
-#   make test   the views, pytest, then `signoff run` on every configuration, whole;
-#               prints signoff/pending. Only a last line SIGNOFF PASS is signed off.
+#   make check-layout  the layout rule check of every GDS view against its SPICE view
+#   make test   the views, pytest, the layout rule check, then `signoff run` on every
+#               configuration, whole; prints signoff/pending. Only a last line
+#               SIGNOFF PASS is signed off.
 
 VENV        := .venv
 PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views gds spice lef test pytest signoff pending avt clean
+.PHONY: all views gds spice lef test pytest check-layout signoff pending avt clean
 
 all: views
 
@@ -26,6 +28,12 @@ $(VENV)/.installed: pyproject.toml
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
 
+# The layout rule check (src/tekmatchcell/layoutcheck) of each build/gds/CELL.gds with its
+# build/spice/CELL.spice: matched order, row-end dummies, closed tap rings. The GDS list is
+# taken when the recipe runs, after `views`; with no GDS at all the check fails.
+check-layout: views
+	$(PY) -m tekmatchcell.layoutcheck $(foreach gds,$(wildcard build/gds/*.gds),$(gds) build/spice/$(basename $(notdir $(gds))).spice)
+
 # Every configuration, whole; a FAIL or ERROR in any of them fails the target after all
 # have run. SIGNOFF OPEN (all that failed is pending) exits 0.
 signoff: views
@@ -38,7 +46,7 @@ pending:
 	@echo "== signoff/pending: the open items"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-test: views pytest
+test: views pytest check-layout
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -45,5 +45,6 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 |---|---|---|
 | `nmirror3` | nfet current mirror 1:3, row ODOOOODO, one dummy at each end, p+ tap ring | 4 fingers a unit, 3.10 um by 4.19 um |
 | `pmirror1` | pfet current mirror 1:1 (the detector's MP2/MP3 shape), row DOOD, n-well with n+ tap ring | 4 fingers a unit, 17.31 um by 3.03 um |
+| `ndiffpair` | nfet differential pair, row ABBA, one gate bar a finger pair, p+ tap ring; the tail is a port | 4 fingers a device, 2.50 um by 3.75 um |
 
 Their figures are in `signoff/met`, each with the run that made it.

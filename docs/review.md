@@ -10,7 +10,10 @@ last, with the issue that will take them.
 | B4: step 1 split | Issue 2 holds the central cells only: devices, guard ring, mirror, views, the `primitives` configuration, CI. The layout rule check and the diff pair are issue 3. | issues 2 and 3 |
 | E3, B5: no fresh simulation in pytest | pytest tests the library, the views and the pending list on what it builds in memory; no test runs ngspice. | `tests/` |
 | E4: a met row copied back | `signoff/met` lists every row met and dropped, with its run; a test fails when one is back in `signoff/pending`. | `tests/test_pending.py` |
+| E5: measured twice, compared point by point | The diff pair's offset is measured by ngspice (`.meas`) and by numpy on the wrdata table of the same run; the project's own row `diffpair_twice` holds their difference to at most 0.001 mV at all nine conditions. | `benches/diffpair_post.py`, `tests/test_measure.py`, row `diffpair_twice` |
+| (statement of work) a missing ring escapes R and C extraction | The layout rule check reads each GDS alone and reports a matched group out of order, a row end without a dummy, and gates outside every closed tap ring; a 5 nm gap opens a ring. MOS devices only so far; resistor bodies and MIM plates come with issue 4. | `make check-layout`, `tests/test_layoutcheck.py` |
 | O5: model load time | signoff writes the model section as `.include` lines; a mirror bench run, models and all, took under a second. | the issue 2 signoff run |
 
-Not touched yet: O1, O2, O3, O4, E2, E5, B2, B3 (the detector: issues of the detector
-design study and layout) and E1 (the switch: the SPDT issue).
+Not touched yet: O1, O2, O3, O4, E2, B2, B3 (the detector: issues of the detector
+design study and layout) and E1 (the switch: the SPDT issue). E5's window edges belong to
+the detector's sweep and are not built yet.
