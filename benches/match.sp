@@ -5,7 +5,9 @@ mirror ratio and diff pair offset mismatch, one sample a run
 * shape; nmirror3's signed error is printed as mirror_pct_nmirror3 for the record.
 * match.diffpair_mv: the input-referred offset of ndiffpair, mean +- 3 sigma of 40
 * samples within +-3 mV (stretch), in the diffpair bench's circuit.
-* Circuits as the mirror and diffpair benches.
+* match.res_pct: the signed ratio error R_A / R_B - 1 of rpair, mean +- 3 sigma of 40
+* samples within +-0.5 % (stretch), in the resarray bench's circuit.
+* Circuits as the mirror, diffpair and resarray benches.
 Vsupply vdd 0 {vdd}
 Iin_n3 vdd in_n3 25u
 Xn3 in_n3 out_n3 0 nmirror3
@@ -22,6 +24,13 @@ Rload_p vdd outp 30k
 Rload_n vdd outn 30k
 Eloop inp vcm outn outp 1000
 Xdp inp inn outp outn tail 0 ndiffpair
+Vhigh vhigh 0 1.0
+Vlow vlow 0 0.5
+Vsense_pa vhigh pa 0
+Vsense_pb vhigh pb 0
+Vsense_na na vlow 0
+Vsense_nb nb vlow 0
+Xr pa na pb nb 0 rpair
 .control
 set num_threads=1
 op
@@ -31,5 +40,7 @@ echo "mirror_pct_nmirror3 = $&err_n3"
 echo "mirror_pct = $&err_p1"
 let offset_mv = 1000 * (v(inp) - v(inn))
 echo "diffpair_mv = $&offset_mv"
+let res_err = 100 * (i(Vsense_pb) / i(Vsense_pa) - 1)
+echo "res_pct = $&res_err"
 .endc
 .end

@@ -13,13 +13,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from blocks.primitives import sizing  # noqa: E402
-from tekmatchcell.describe import DiffPair, Mirror  # noqa: E402
-from tekmatchcell.primitives import diffpair, mirror  # noqa: E402
+from tekmatchcell.describe import DiffPair, Mirror, ResArray, SwitchDevice  # noqa: E402
+from tekmatchcell.primitives import diffpair, mirror, resarray, switch  # noqa: E402
 from tekmatchcell.views import gds, lef, spice  # noqa: E402
 
-SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER"}
+# LEF USE of the supply ports, wherever a cell has them (vdnw biases a deep n-well)
+SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER", "vdnw": "POWER"}
 # per kind of cell: the module that draws it, and its SPICE view
-VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair)}
+VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair),
+         ResArray: (resarray, spice.resarray), SwitchDevice: (switch, spice.switch)}
 
 
 def draw(cell):
@@ -31,7 +33,7 @@ def netlist(cell) -> str:
 
 
 def lef_text(cell, drawing) -> str:
-    return lef.lef(drawing, cell.ports, {cell.supply_net: SUPPLY_USE[cell.supply_net]})
+    return lef.lef(drawing, cell.ports, {port: SUPPLY_USE[port] for port in cell.ports if port in SUPPLY_USE})
 
 
 def build(out: Path) -> list[str]:

@@ -32,8 +32,10 @@ from tekmatchcell.tech import sky130 as t  # noqa: E402
 from tekmatchcell.units import GRID_NM  # noqa: E402
 
 CELLS = {cell.name: cell for cell in sizing.CELLS}
-PFET_CELLS = [name for name, cell in CELLS.items() if cell.device.kind == "pfet"]
+PFET_CELLS = [name for name, cell in CELLS.items() if getattr(getattr(cell, "device", None), "kind", None) == "pfet"]
 SIDES = ("bottom", "top", "left", "right")
+# what a ring must enclose: transistor diffusion, resistor bodies, MIM top plates
+DEVICE_LAYERS = (t.DIFF, t.POLY_RES, (89, 44))
 
 
 def polygon(box: tuple[float, float, float, float]) -> gdstk.Polygon:
@@ -65,6 +67,12 @@ def ring_closes_round(taps: list[Rect], inside: tuple[int, int, int, int]) -> bo
         return False
     (hx0, hy0), (hx1, hy1) = holes[0].bounding_box()
     return ox0 < hx0 and oy0 < hy0 and hx1 < ox1 and hy1 < oy1   # the hole doesn't leak out
+
+
+def outer_taps(d: Drawing, cell) -> list[Rect]:
+    """The TAP rects of the outermost ring, the one on the cell's supply net (a switch
+    device has two more rings inside it)."""
+    return [r for r in d.on(t.TAP) if r.net == cell.supply_net]
 
 
 def tap_sides(d: Drawing) -> dict[str, Rect]:
@@ -119,9 +127,9 @@ def test_closure_helper_refuses_a_5nm_slot():
 # --- the drawn cells ---------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", CELLS)
-def test_guard_ring_closes_round_the_diffusion(name):
+def test_guard_ring_closes_round_the_devices(name):
     d = build_views.draw(CELLS[name])
-    assert ring_closes_round(d.on(t.TAP), d.bbox(t.DIFF))
+    assert ring_closes_round(outer_taps(d, CELLS[name]), d.bbox(*DEVICE_LAYERS))
 
 
 @pytest.mark.parametrize("side", SIDES)
@@ -129,7 +137,7 @@ def test_guard_ring_closes_round_the_diffusion(name):
 def test_guard_ring_with_a_side_gone_is_open(name, side):
     d = build_views.draw(CELLS[name])
     opened = without(d, tap_sides(d)[side])
-    assert not ring_closes_round(opened.on(t.TAP), opened.bbox(t.DIFF))
+    assert not ring_closes_round(outer_taps(opened, CELLS[name]), opened.bbox(*DEVICE_LAYERS))
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -139,7 +147,7 @@ def test_guard_ring_with_a_5nm_slot_is_open(name):
     cut = (bottom.x0 + bottom.x1) // 2 // GRID_NM * GRID_NM
     slotted = without(d, bottom)
     slotted.rects += [replace(bottom, x1=cut), replace(bottom, x0=cut + GRID_NM)]
-    assert not ring_closes_round(slotted.on(t.TAP), slotted.bbox(t.DIFF))
+    assert not ring_closes_round(outer_taps(slotted, CELLS[name]), slotted.bbox(*DEVICE_LAYERS))
 
 
 def encloses(outer: Rect, inner: Rect, by_nm: int) -> bool:

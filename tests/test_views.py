@@ -136,7 +136,7 @@ def test_lef_has_a_pin_for_every_port_and_a_use_for_the_supply(name):
     assert list(uses) == list(cell.ports)
     assert uses[cell.supply_net] in ("GROUND", "POWER")
     assert uses[cell.supply_net] == build_views.SUPPLY_USE[cell.supply_net]
-    assert all(uses[port] == "SIGNAL" for port in cell.ports if port != cell.supply_net)
+    assert all(uses[port] == "SIGNAL" for port in cell.ports if port not in build_views.SUPPLY_USE)
 
 
 @pytest.mark.parametrize("name", CELLS)

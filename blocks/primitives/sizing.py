@@ -27,7 +27,7 @@ import math
 from dataclasses import dataclass
 
 from tekmatchcell.describe import DiffPair, Mirror, Mos, Ring, Side
-from tekmatchcell.primitives import diffpair, mirror
+from tekmatchcell.primitives import diffpair, mirror, resarray, switch
 from tekmatchcell.units import Current, Length, nm, ua
 
 A_VGS_MV_UM = {"nfet": 3.9, "pfet": 6.4}
@@ -111,13 +111,33 @@ def describe_pair(target: PairTarget) -> DiffPair:
 PAIR_TARGETS = (PairTarget("ndiffpair", "nfet", ua(20), gm_over_id=12.0, sigma_mv=0.9, body="vss"),)
 BENCH_TAIL_CURRENTS = {t.name: t.i_tail for t in PAIR_TARGETS}
 
-CELLS = tuple(describe(t) for t in TARGETS) + tuple(describe_pair(t) for t in PAIR_TARGETS)
+# A matched res_xhigh_po pair shaped as the detector's Rout/Rout': two resistors of four
+# 1 um x 10 um units each in series, ABABBABA (the resarray bench's run at tt, 27 C, gave
+# 72.2 kohm a resistor, 18 kohm a unit). The
+# width is none of the kit's fixed widths, so Magic extracts the generic
+# sky130_fd_pr__res_xhigh_po. Mismatch: the kit's models give a unit sigma of
+# 4.64 % / sqrt(w * l) = 1.47 %; four in series 0.73 %, a ratio of two such 1.04 %
+# (3 sigma 3.1 %). The stretch row's 0.5 % at 3 sigma would need about 1500 um^2 a
+# resistor; this example does not aim at it.
+RESARRAYS = (resarray.describe("rpair", nm(1000), nm(10000), 4, 4, Ring(nm(290), nm(450), "vss")),)
+
+# The switch device primitive's example: 8 fingers of 5 um by 0.15 um (40 um) in a deep
+# n-well isolated p-well; 18 kohm gate and body resistors (1 um by 10 um of res_xhigh_po,
+# the resarray bench's unit). The SPDT switch sizes its own devices from this primitive.
+SWITCHES = (switch.describe("nswitch", Mos("nfet", nm(5000), nm(150)), 8,
+                            r_gate=(nm(1000), nm(10000)), r_body=(nm(1000), nm(10000))),)
+
+CELLS = (tuple(describe(t) for t in TARGETS) + tuple(describe_pair(t) for t in PAIR_TARGETS)
+         + RESARRAYS + SWITCHES)
 
 if __name__ == "__main__":
     for target, cell in zip(TARGETS, CELLS):
         print(f"{cell.name}: {cell.device.kind} 1:{cell.ratio}, finger w = {cell.device.w.nm} nm, "
               f"l = {cell.device.l.nm} nm, {2 * cell.pairs_per_unit} fingers a unit, "
               f"order {''.join(cell.order)}, i_in = {target.i_in.ua:g} uA")
+    for cell in RESARRAYS:
+        print(f"{cell.name}: res_xhigh_po units {cell.w.nm} nm by {cell.l.nm} nm, A {cell.units_a} "
+              f"and B {cell.units_b} in series, order {''.join(cell.order)}")
     for target, cell in zip(PAIR_TARGETS, CELLS[len(TARGETS):]):
         print(f"{cell.name}: {cell.device.kind} pair, finger w = {cell.device.w.nm} nm, "
               f"l = {cell.device.l.nm} nm, {2 * cell.pairs_per_device} fingers a device, "

@@ -159,3 +159,108 @@ class DiffPair:
     @property
     def ports(self) -> tuple[str, ...]:
         return (self.inp, self.inn, self.outp, self.outn, self.tail, self.body_net)
+
+
+@dataclass(frozen=True)
+class ResArray:
+    """Matched res_xhigh_po resistors built from equal units in series, in one row.
+
+    `order` lists the units along the row ("A" a unit of resistor A, "B" of resistor B).
+    Resistor A has units_a units in series, B units_b, so R_A / R_B = units_a / units_b.
+    The row starts and ends with `dummies` dummy units tied to the ring's net.
+    """
+    name: str
+    w: Length                   # width of a unit's poly
+    l: Length                   # body length of a unit (between its contact heads)
+    units_a: int
+    units_b: int
+    order: tuple[str, ...]
+    dummies: int
+    ring: Ring
+    pin_side: Side
+    pa: str = "pa"
+    na: str = "na"
+    pb: str = "pb"
+    nb: str = "nb"
+
+    def __post_init__(self):
+        name = f"ResArray {self.name}"
+        _check_lengths(self)
+        if not isinstance(self.ring, Ring):
+            raise UnitError(f"{name}: ring must be a Ring")
+        count(name, "units_a", self.units_a)
+        count(name, "units_b", self.units_b)
+        count(name, "dummies", self.dummies)
+        if not isinstance(self.pin_side, Side):
+            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
+        want = {"A": self.units_a, "B": self.units_b}
+        have = {key: tuple(self.order).count(key) for key in want}
+        if have != want or len(self.order) != self.units_a + self.units_b:
+            raise UnitError(f"{name}.order = {self.order} needs {want} units of A and B")
+        if not is_common_centroid(self.order):
+            raise UnitError(f"{name}.order = {''.join(self.order)} is not common-centroid")
+
+    @property
+    def supply_net(self) -> str:
+        """The body port: the ring, the substrate under the resistors, and the dummies."""
+        return self.ring.net
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.pa, self.na, self.pb, self.nb, self.supply_net)
+
+
+@dataclass(frozen=True)
+class SwitchDevice:
+    """A multi-finger nfet in a deep n-well isolated p-well, for an RF switch (the thesis,
+    section 3.2.3, figures 3-3 and 3-4).
+
+    The p-well is tapped by `body_ring` (its net is the body node) and tied through a
+    res_xhigh_po body resistor to the body port; the gates are fed through a res_xhigh_po
+    gate resistor from the gate port; the deep n-well is biased through the n+ tap of its
+    n-well ring (`dnw_ring`); `outer_ring` taps the substrate round the whole.
+    """
+    name: str
+    device: Mos
+    fingers: int                # gate fingers, even: every finger pair shares its drain
+    dummies: int                # dummy fingers at each row end
+    body_ring: Ring
+    dnw_ring: Ring
+    outer_ring: Ring
+    r_gate_w: Length
+    r_gate_l: Length
+    r_body_w: Length
+    r_body_l: Length
+    pin_side: Side
+    d: str = "d"
+    s: str = "s"
+    g: str = "g"
+    b: str = "b"
+    gate_node: str = "gint"
+
+    def __post_init__(self):
+        name = f"SwitchDevice {self.name}"
+        _check_lengths(self)
+        if not isinstance(self.device, Mos) or self.device.kind != "nfet":
+            raise UnitError(f"{name}: device must be an nfet Mos")
+        for ring in ("body_ring", "dnw_ring", "outer_ring"):
+            if not isinstance(getattr(self, ring), Ring):
+                raise UnitError(f"{name}.{ring} must be a Ring")
+        count(name, "fingers", self.fingers, least=4)
+        if self.fingers % 2:
+            raise UnitError(f"{name}.fingers = {self.fingers} must be even")
+        count(name, "dummies", self.dummies)
+        if not isinstance(self.pin_side, Side):
+            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
+
+    @property
+    def body_node(self) -> str:
+        return self.body_ring.net
+
+    @property
+    def supply_net(self) -> str:
+        return self.outer_ring.net
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.d, self.s, self.g, self.b, self.dnw_ring.net, self.outer_ring.net)

@@ -44,6 +44,12 @@ def draw_rails(d: Drawing, rails: dict[str, tuple[int, int]], x0: int, x1: int) 
         d.labels.append(Label(net, d.add(t.MET2, x0 - end, y0, x1 + end, y1, net)))
 
 
+def label_ring(d: Drawing, net: str) -> None:
+    """A port on a ring: a label on its met1 at the lower left."""
+    ring = [r for r in d.on(t.MET1) if r.net == net]
+    d.labels.append(Label(net, min(ring, key=lambda r: (r.x0, r.y0))))
+
+
 def boundary(d: Drawing, flip_y: bool) -> None:
     """Move the cell so that its lower left corner is the origin; mark the boundary."""
     if flip_y:

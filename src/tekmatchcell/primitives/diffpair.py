@@ -14,8 +14,8 @@ from ..describe import DiffPair, Mos, Ring, Side
 from ..draw import mos
 from ..draw.mos import Row
 from ..draw.ring import guard_ring_around
-from ..draw.route import RAIL_SPACE_NM, boundary, draw_rails, stack_rails, strip_to_rails
-from ..draw.shapes import Drawing, Label
+from ..draw.route import RAIL_SPACE_NM, boundary, draw_rails, label_ring, stack_rails, strip_to_rails
+from ..draw.shapes import Drawing
 from ..tech import sky130 as t
 
 
@@ -66,7 +66,7 @@ def draw(cell: DiffPair) -> Drawing:
     x0 = row.strip_x(0)
     x1 = row.strip_x(len(row.strip_nets) - 1)
     draw_rails(d, {**top_rails, **drain_rails}, x0, x1)
-    _ring_label(d, cell)
+    label_ring(d, cell.body_net)
     boundary(d, flip_y=cell.pin_side is Side.SOUTH)
     return d
 
@@ -100,10 +100,3 @@ def _dummy_gates_to_ring(d, row: Row, pads, inner, cell: DiffPair) -> None:
             d.add(t.LI, inner[0] - t.LI_1 - li_in, y0, x, y1, cell.body_net)
         else:
             d.add(t.LI, x, y0, inner[2] + t.LI_1 + li_in, y1, cell.body_net)
-
-
-def _ring_label(d, cell: DiffPair) -> None:
-    """The body port: a label on the ring's met1 at its lower left."""
-    ring = [r for r in d.on(t.MET1) if r.net == cell.body_net]
-    left = min(ring, key=lambda r: (r.x0, r.y0))
-    d.labels.append(Label(cell.body_net, left))

@@ -16,6 +16,7 @@ from ..draw.mos import Row
 from ..draw.ring import guard_ring_around
 from ..draw.route import RAIL_SPACE_NM, boundary, draw_rails, stack_rails, strip_to_rails
 from ..draw.shapes import Drawing, Label
+from .order import symmetric_order
 from ..tech import sky130 as t
 
 SUPPLY_RAIL_NM = 300                 # met1 rail strip under the row
@@ -27,18 +28,8 @@ def pairs_per_unit(ratio: int) -> int:
 
 
 def centroid_order(diode_pairs: int, output_pairs: int) -> tuple[str, ...]:
-    """A row of pairs that is its own mirror image, diode pairs spread through it.
-
-    The row is built as one half, mirrored; an odd count goes to the centre slot."""
-    total = diode_pairs + output_pairs
-    odd = [key for key, n in (("D", diode_pairs), ("O", output_pairs)) if n % 2]
-    if len(odd) > (total % 2):
-        raise ValueError(f"{diode_pairs} diode and {output_pairs} output pairs can't lie symmetrically")
-    half_d, half = diode_pairs // 2, total // 2
-    chosen = {int((k + 0.5) * half / half_d) for k in range(half_d)} if half_d else set()
-    outward = ["D" if i in chosen else "O" for i in range(half)]  # from the centre outwards
-    centre = odd if total % 2 else []
-    return tuple(list(reversed(outward)) + centre + outward)
+    """A row of pairs that is its own mirror image, diode pairs spread through it."""
+    return symmetric_order(diode_pairs, output_pairs, ("D", "O"))
 
 
 def describe(name: str, device: Mos, ratio: int, ring: Ring, dummies: int = 1,

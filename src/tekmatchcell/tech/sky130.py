@@ -21,6 +21,8 @@ MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 PR_BOUNDARY = (235, 4)
+POLY_RES = (66, 13)        # poly resistor body marker
+URPM = (79, 20)            # 2 kohm/sq poly resistor implant (res_xhigh_po)
 
 # label (text) and pin (rectangle) purposes of the routing layers
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5)}
@@ -75,3 +77,13 @@ M2_5 = 85                  # met2 enclosure of via on two opposite edges
 # implants
 NSD_5A = 125               # implant enclosure of diffusion or tap (nsd.5a, psd.5a alike)
 NSD_1 = 380                # implant width and spacing
+# p+ poly resistor (res_xhigh_po); values as Magic's rules and device generator take them
+LICON_1B = 190             # width of a poly resistor's contact slot
+LICON_1C = 2000            # length of a poly resistor's contact slot
+POLY_RES_HEAD = LICON_1C + LICON_8A   # poly past the resistor body at each end
+URPM_1A = 1270             # least urpm width
+RPM_3 = 200                # urpm enclosure of the resistor poly
+PSD_POLY_RES = 110         # psdm enclosure of the resistor poly
+NPC_POLY_RES = 95          # npc enclosure of the resistor poly
+POLY_9 = 480               # poly resistor to diffusion or tap spacing
+XHRPOLY_SPACE = 210        # poly resistor to poly resistor spacing (poly.2)

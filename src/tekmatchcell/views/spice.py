@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..describe import DiffPair, Mirror, Mos
+from ..describe import DiffPair, Mirror, Mos, ResArray, SwitchDevice
 
 
 def _um(length_nm: int) -> str:
@@ -45,6 +45,45 @@ def diffpair(cell: DiffPair) -> str:
         _device("a", cell.outn, cell.inp, cell.tail, body, cell.device, 2 * p),
         _device("b", cell.outp, cell.inn, cell.tail, body, cell.device, 2 * p),
         _device("dummy", cell.tail, body, cell.tail, body, cell.device, 2 * cell.dummies),
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def resarray(cell: ResArray) -> str:
+    from ..primitives.resarray import chain, units_of
+    w, l, body = _um(cell.w.nm), _um(cell.l.nm), cell.supply_net
+    model = "sky130_fd_pr__res_xhigh_po"
+    lines = [
+        f"* {cell.name}: res_xhigh_po resistors A ({cell.units_a} units) and B ({cell.units_b} units) in series,",
+        f"* row order {''.join(cell.order)}, {cell.dummies} dummy unit(s) at each end; written by tekmatchcell.views.spice",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+    ]
+    names = []
+    for group in ("A", "B"):
+        for j, (_, bottom, top) in enumerate(chain(cell, group), 1):
+            name = f"R{group.lower()}{j}"
+            names.append(name)
+            lines.append(f"X{name} {bottom} {top} {body} {model} w={w} l={l}")
+    lines.insert(3, "* match: " + " ".join(names))
+    dummies = sum(1 for unit in units_of(cell) if unit == "D")
+    lines += [f"Xrdummy{k} {body} {body} {body} {model} w={w} l={l}" for k in range(1, dummies + 1)]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def switch(cell: SwitchDevice) -> str:
+    res = "sky130_fd_pr__res_xhigh_po"
+    body, vss = cell.body_node, cell.outer_ring.net
+    lines = [
+        f"* {cell.name}: nfet RF switch device, {cell.fingers} fingers in a deep n-well isolated p-well,",
+        "* gate and body fed through res_xhigh_po resistors; written by tekmatchcell.views.spice",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+        "* match: m",
+        _device("m", cell.d, cell.gate_node, cell.s, body, cell.device, cell.fingers),
+        _device("dummy", cell.s, body, cell.s, body, cell.device, 2 * cell.dummies),
+        f"XRgate {cell.gate_node} {cell.g} {vss} {res} w={_um(cell.r_gate_w.nm)} l={_um(cell.r_gate_l.nm)}",
+        f"XRbody {body} {cell.b} {vss} {res} w={_um(cell.r_body_w.nm)} l={_um(cell.r_body_l.nm)}",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
