@@ -46,5 +46,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 | `nmirror3` | nfet current mirror 1:3, row ODOOOODO, one dummy at each end, p+ tap ring | 4 fingers a unit, 3.10 um by 4.19 um |
 | `pmirror1` | pfet current mirror 1:1 (the detector's MP2/MP3 shape), row DOOD, n-well with n+ tap ring | 4 fingers a unit, 17.31 um by 3.03 um |
 | `ndiffpair` | nfet differential pair, row ABBA, one gate bar a finger pair, p+ tap ring; the tail is a port | 4 fingers a device, 2.50 um by 3.75 um |
+| `rpair` | two res_xhigh_po resistors of four units each in series, row ABABBABA, one dummy unit at each end, p+ tap ring | units 1 um by 10 um |
+| `nswitch` | RF switch nfet in a deep n-well isolated p-well, res_xhigh_po gate and body resistors, n-well ring with n+ tap, p+ substrate ring | 8 fingers of 5 um by 0.15 um; resistors 1 um by 10 um |
 
 Their figures are in `signoff/met`, each with the run that made it.
