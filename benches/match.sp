@@ -7,7 +7,9 @@ mirror ratio and diff pair offset mismatch, one sample a run
 * samples within +-3 mV (stretch), in the diffpair bench's circuit.
 * match.res_pct: the signed ratio error R_A / R_B - 1 of rpair, mean +- 3 sigma of 40
 * samples within +-0.5 % (stretch), in the resarray bench's circuit.
-* Circuits as the mirror, diffpair and resarray benches.
+* match.mim_pct: the signed ratio error Ca / Cb - 1 of mimpair, mean +- 3 sigma of 40
+* samples within +-0.3 % (stretch), in the mimarray bench's circuit (1 V AC at 1 MHz).
+* Circuits as the mirror, diffpair, resarray and mimarray benches.
 Vsupply vdd 0 {vdd}
 Iin_n3 vdd in_n3 25u
 Xn3 in_n3 out_n3 0 nmirror3
@@ -31,6 +33,10 @@ Vsense_pb vhigh pb 0
 Vsense_na na vlow 0
 Vsense_nb nb vlow 0
 Xr pa na pb nb 0 rpair
+Vtop_a ca 0 dc 0 ac 1
+Vtop_b cb 0 dc 0 ac 1
+Vbot bot 0 0
+Xmim ca cb bot 0 mimpair
 .control
 set num_threads=1
 op
@@ -42,5 +48,8 @@ let offset_mv = 1000 * (v(inp) - v(inn))
 echo "diffpair_mv = $&offset_mv"
 let res_err = 100 * (i(Vsense_pb) / i(Vsense_pa) - 1)
 echo "res_pct = $&res_err"
+ac lin 1 1meg 1meg
+let mim_err = 100 * (mag(i(Vtop_a)) / mag(i(Vtop_b)) - 1)
+echo "mim_pct = $&mim_err"
 .endc
 .end

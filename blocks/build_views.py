@@ -13,15 +13,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from blocks.primitives import sizing  # noqa: E402
-from tekmatchcell.describe import DiffPair, Mirror, ResArray, SwitchDevice  # noqa: E402
-from tekmatchcell.primitives import diffpair, mirror, resarray, switch  # noqa: E402
+from tekmatchcell.describe import CapArray, DiffPair, Mirror, ResArray, SwitchDevice  # noqa: E402
+from tekmatchcell.primitives import diffpair, mimarray, mirror, resarray, switch  # noqa: E402
 from tekmatchcell.views import gds, lef, spice  # noqa: E402
 
 # LEF USE of the supply ports, wherever a cell has them (vdnw biases a deep n-well)
 SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER", "vdnw": "POWER"}
 # per kind of cell: the module that draws it, and its SPICE view
 VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair),
-         ResArray: (resarray, spice.resarray), SwitchDevice: (switch, spice.switch)}
+         ResArray: (resarray, spice.resarray), SwitchDevice: (switch, spice.switch),
+         CapArray: (mimarray, mimarray.netlist)}
 
 
 def draw(cell):

@@ -35,7 +35,7 @@ from tekmatchcell.views import gds, lef, spice  # noqa: E402
 
 CELLS = {cell.name: cell for cell in sizing.CELLS}
 MIRRORS = [cell for cell in sizing.CELLS if isinstance(cell, Mirror)]
-ROUTING = (t.LI, t.MET1, t.MET2)
+ROUTING = lef.ROUTING
 
 # sizing.CELLS are both odd ratios (two pairs a unit); a 1:2 mirror is the even case.
 EVEN_RATIO = mirror.describe("nmirror2", Mos("nfet", nm(840), nm(500)), 2,
@@ -171,7 +171,7 @@ def test_lef_takes_a_port_on_met1():
 
 
 def test_lef_refuses_a_port_with_only_li():
-    with pytest.raises(ValueError, match="port b has no met1 or met2 shape"):
+    with pytest.raises(ValueError, match="port b has no shape on met1 to met4"):
         lef.lef(tiny_drawing(), ("a", "b"), {})
 
 

@@ -9,6 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, fields
 from enum import Enum
 
+from .tech import sky130_mim as m
 from .units import Length, UnitError, count, positive
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -264,3 +265,101 @@ class SwitchDevice:
     @property
     def ports(self) -> tuple[str, ...]:
         return (self.d, self.s, self.g, self.b, self.dnw_ring.net, self.outer_ring.net)
+
+
+KEYS = "ABD"                         # A: a unit of Ca, B: of Cb, D: a dummy
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """Two matched MIM capacitors of `units_per_cap` units each, in one array of units.
+
+    `order` lists the array's rows from north to south, one letter a unit: "A" a unit of
+    Ca (top plate top_a), "B" of Cb (top plate top_b), "D" a dummy (top plate tied to the
+    bottom net). The outer rows and columns are all dummies; inside them every unit is A
+    or B, and the A and B units share one centroid in both directions.
+    """
+    name: str
+    unit_w: Length              # capm width of one unit (x)
+    unit_l: Length              # capm length of one unit (y)
+    units_per_cap: int          # units in each of Ca and Cb
+    order: tuple[str, ...]      # rows of the array, north to south
+    ring: Ring
+    pin_side: Side              # side of the cell that the ca bus runs along
+    top_a: str = "ca"
+    top_b: str = "cb"
+    bottom: str = "bot"
+
+    def __post_init__(self):
+        name = f"CapArray {self.name}"
+        if not isinstance(self.ring, Ring):
+            raise UnitError(f"{name}.ring = {self.ring!r} is not a Ring")
+        for field in ("unit_w", "unit_l"):
+            size = getattr(self, field)
+            positive(name, field, size, Length)
+            if size.nm < m.CAPM_1:
+                raise UnitError(f"{name}.{field} = {size} is under capm.1 ({m.CAPM_1} nm)")
+        count(name, "units_per_cap", self.units_per_cap)
+        if not isinstance(self.pin_side, Side):
+            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
+        nets = (self.top_a, self.top_b, self.bottom, self.ring.net)
+        if not all(nets) or len(set(nets)) != len(nets):
+            raise UnitError(f"{name}: top_a, top_b, bottom and ring.net = {nets} must be four different nets")
+        _check_order(name, self.order, self.units_per_cap)
+
+    @property
+    def rows(self) -> int:
+        return len(self.order)
+
+    @property
+    def cols(self) -> int:
+        return len(self.order[0])
+
+    @property
+    def dummies(self) -> int:
+        return sum(row.count("D") for row in self.order)
+
+    @property
+    def supply_net(self) -> str:
+        """The substrate port: the tap ring's net."""
+        return self.ring.net
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.top_a, self.top_b, self.bottom, self.ring.net)
+
+    @property
+    def wiring_alike(self) -> bool:
+        """True when turning the order half a turn exchanges A and B: then the wiring of
+        Ca, turned half a turn, is the wiring of Cb."""
+        swap = str.maketrans("AB", "BA")
+        return tuple(row[::-1].translate(swap) for row in reversed(self.order)) == tuple(self.order)
+
+
+def _check_order(name: str, order, units_per_cap: int) -> None:
+    """Raise naming `order` when it is not a common-centroid array inside one ring of dummies."""
+    if not isinstance(order, tuple) or not order or not all(isinstance(row, str) for row in order):
+        raise UnitError(f"{name}.order = {order!r} is not a tuple of row strings")
+    text = "/".join(order)
+    if len({len(row) for row in order}) != 1:
+        raise UnitError(f"{name}.order = {text} has rows of different lengths")
+    if set("".join(order)) - set(KEYS):
+        raise UnitError(f"{name}.order = {text} holds letters other than {', '.join(KEYS)}")
+    if len(order) < 3 or len(order[0]) < 3:
+        raise UnitError(f"{name}.order = {text} has no room for units inside a ring of dummies")
+    edge = order[0] + order[-1] + "".join(row[0] + row[-1] for row in order)
+    if set(edge) != {"D"}:
+        raise UnitError(f"{name}.order = {text}: the outer rows and columns must all be D")
+    if "D" in "".join(row[1:-1] for row in order[1:-1]):
+        raise UnitError(f"{name}.order = {text}: a D inside the ring of dummies")
+    have = {key: text.count(key) for key in "AB"}
+    if have != {"A": units_per_cap, "B": units_per_cap}:
+        raise UnitError(f"{name}.order = {text} has {have['A']} A and {have['B']} B units, "
+                        f"not {units_per_cap} of each (units_per_cap)")
+    # With equal counts, equal centroids are equal sums of the units' column and row numbers.
+    sums = {key: (sum(j for row in order for j, c in enumerate(row) if c == key),
+                  sum(i for i, row in enumerate(order) for c in row if c == key)) for key in "AB"}
+    if sums["A"] != sums["B"]:
+        n = units_per_cap
+        raise UnitError(f"{name}.order = {text} is not common-centroid: A's centroid (column, row) is "
+                        f"({sums['A'][0] / n:g}, {sums['A'][1] / n:g}), B's ({sums['B'][0] / n:g}, {sums['B'][1] / n:g})")

@@ -20,16 +20,21 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)            # MIM capacitor top plate (cap_mim_m3_1)
 PR_BOUNDARY = (235, 4)
 POLY_RES = (66, 13)        # poly resistor body marker
 URPM = (79, 20)            # 2 kohm/sq poly resistor implant (res_xhigh_po)
 
 # label (text) and pin (rectangle) purposes of the routing layers
-LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5)}
-PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16)}
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 # LEF layer names of the routing layers
-LEF_NAME = {LI: "li1", MET1: "met1", MET2: "met2"}
+LEF_NAME = {LI: "li1", MET1: "met1", MET2: "met2", MET3: "met3", MET4: "met4"}
 
 # --- design rules, nm ---------------------------------------------------------------------
 # diffusion and tap

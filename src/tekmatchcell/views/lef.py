@@ -6,7 +6,7 @@ from pathlib import Path
 from ..draw.shapes import Drawing, Rect
 from ..tech import sky130 as t
 
-ROUTING = (t.LI, t.MET1, t.MET2)
+ROUTING = (t.LI, t.MET1, t.MET2, t.MET3, t.MET4)
 
 
 def _rect(r: Rect) -> str:
@@ -26,7 +26,7 @@ def _by_layer(rects: list[Rect]) -> list[str]:
 def lef(d: Drawing, ports: tuple[str, ...], supplies: dict[str, str]) -> str:
     """ports in order; supplies maps a supply port to its USE (POWER or GROUND)."""
     x0, y0, x1, y1 = d.bbox(t.PR_BOUNDARY)
-    pin_layers = (t.MET1, t.MET2)
+    pin_layers = (t.MET1, t.MET2, t.MET3, t.MET4)
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
              f"# written by tekmatchcell.views.lef from the drawing of {d.name}",
              f"MACRO {d.name}", "  CLASS BLOCK ;", f"  FOREIGN {d.name} ;", "  ORIGIN 0 0 ;",
@@ -35,7 +35,7 @@ def lef(d: Drawing, ports: tuple[str, ...], supplies: dict[str, str]) -> str:
     for port in ports:
         shapes = [r for r in d.rects if r.net == port and r.layer in pin_layers]
         if not shapes:
-            raise ValueError(f"{d.name}: port {port} has no met1 or met2 shape")
+            raise ValueError(f"{d.name}: port {port} has no shape on met1 to met4")
         in_pins.update(shapes)
         use = supplies.get(port, "SIGNAL")
         lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
