@@ -61,6 +61,30 @@ def is_common_centroid(order: tuple[str, ...]) -> bool:
     return tuple(order) == tuple(reversed(order))
 
 
+def _check_side(name: str, side) -> None:
+    if not isinstance(side, Side):
+        raise UnitError(f"{name}.pin_side = {side!r} is not a Side")
+
+
+def _check_row_order(name: str, order, want: dict[str, int], what: str) -> None:
+    """Raise naming `order` unless it holds exactly `want` of each key and is common-centroid."""
+    have = {key: tuple(order).count(key) for key in want}
+    if have != want or len(order) != sum(want.values()):
+        raise UnitError(f"{name}.order = {order} needs {want} {what} of {' and '.join(want)}")
+    if not is_common_centroid(order):
+        raise UnitError(f"{name}.order = {''.join(order)} is not common-centroid")
+
+
+def _check_mos_row(obj, name: str, want: dict[str, int]) -> None:
+    """The checks that every one-row MOS cell shares: its device and ring, its dummies,
+    its pin side, and its order of finger pairs."""
+    if not isinstance(obj.device, Mos) or not isinstance(obj.ring, Ring):
+        raise UnitError(f"{name}: device must be a Mos and ring a Ring")
+    count(name, "dummies", obj.dummies)
+    _check_side(name, obj.pin_side)
+    _check_row_order(name, obj.order, want, "pairs")
+
+
 @dataclass(frozen=True)
 class Mirror:
     """A current mirror of ratio 1:N: one diode unit, N output units, one row of finger pairs.
@@ -82,19 +106,9 @@ class Mirror:
 
     def __post_init__(self):
         name = f"Mirror {self.name}"
-        if not isinstance(self.device, Mos) or not isinstance(self.ring, Ring):
-            raise UnitError(f"{name}: device must be a Mos and ring a Ring")
         count(name, "ratio", self.ratio)
         count(name, "pairs_per_unit", self.pairs_per_unit)
-        count(name, "dummies", self.dummies)
-        if not isinstance(self.pin_side, Side):
-            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
-        want = {"D": self.pairs_per_unit, "O": self.ratio * self.pairs_per_unit}
-        have = {key: tuple(self.order).count(key) for key in want}
-        if have != want or len(self.order) != sum(want.values()):
-            raise UnitError(f"{name}.order = {self.order} needs {want} pairs of D and O")
-        if not is_common_centroid(self.order):
-            raise UnitError(f"{name}.order = {''.join(self.order)} is not common-centroid")
+        _check_mos_row(self, name, {"D": self.pairs_per_unit, "O": self.ratio * self.pairs_per_unit})
 
     @property
     def rail_net(self) -> str:
@@ -135,18 +149,8 @@ class DiffPair:
 
     def __post_init__(self):
         name = f"DiffPair {self.name}"
-        if not isinstance(self.device, Mos) or not isinstance(self.ring, Ring):
-            raise UnitError(f"{name}: device must be a Mos and ring a Ring")
         count(name, "pairs_per_device", self.pairs_per_device)
-        count(name, "dummies", self.dummies)
-        if not isinstance(self.pin_side, Side):
-            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
-        want = {"A": self.pairs_per_device, "B": self.pairs_per_device}
-        have = {key: tuple(self.order).count(key) for key in want}
-        if have != want or len(self.order) != 2 * self.pairs_per_device:
-            raise UnitError(f"{name}.order = {self.order} needs {want} pairs of A and B")
-        if not is_common_centroid(self.order):
-            raise UnitError(f"{name}.order = {''.join(self.order)} is not common-centroid")
+        _check_mos_row(self, name, {"A": self.pairs_per_device, "B": self.pairs_per_device})
 
     @property
     def body_net(self) -> str:
@@ -192,14 +196,8 @@ class ResArray:
         count(name, "units_a", self.units_a)
         count(name, "units_b", self.units_b)
         count(name, "dummies", self.dummies)
-        if not isinstance(self.pin_side, Side):
-            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
-        want = {"A": self.units_a, "B": self.units_b}
-        have = {key: tuple(self.order).count(key) for key in want}
-        if have != want or len(self.order) != self.units_a + self.units_b:
-            raise UnitError(f"{name}.order = {self.order} needs {want} units of A and B")
-        if not is_common_centroid(self.order):
-            raise UnitError(f"{name}.order = {''.join(self.order)} is not common-centroid")
+        _check_side(name, self.pin_side)
+        _check_row_order(name, self.order, {"A": self.units_a, "B": self.units_b}, "units")
 
     @property
     def supply_net(self) -> str:
@@ -251,8 +249,7 @@ class SwitchDevice:
         if self.fingers % 2:
             raise UnitError(f"{name}.fingers = {self.fingers} must be even")
         count(name, "dummies", self.dummies)
-        if not isinstance(self.pin_side, Side):
-            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
+        _check_side(name, self.pin_side)
 
     @property
     def body_node(self) -> str:
@@ -300,8 +297,7 @@ class CapArray:
             if size.nm < m.CAPM_1:
                 raise UnitError(f"{name}.{field} = {size} is under capm.1 ({m.CAPM_1} nm)")
         count(name, "units_per_cap", self.units_per_cap)
-        if not isinstance(self.pin_side, Side):
-            raise UnitError(f"{name}.pin_side = {self.pin_side!r} is not a Side")
+        _check_side(name, self.pin_side)
         nets = (self.top_a, self.top_b, self.bottom, self.ring.net)
         if not all(nets) or len(set(nets)) != len(nets):
             raise UnitError(f"{name}: top_a, top_b, bottom and ring.net = {nets} must be four different nets")

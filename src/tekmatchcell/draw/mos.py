@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..describe import Mos
+from ..describe import Mos, Ring
 from ..tech import sky130 as t
 from .shapes import Drawing, column, snap_down
 
@@ -49,6 +49,26 @@ class Row:
         """First and last finger that is not a dummy."""
         real = [i for i, dummy in enumerate(self.finger_is_dummy) if not dummy]
         return real[0], real[-1]
+
+
+def row_of_pairs(device: Mos, drains: list[str], source: str, dummies: int) -> Row:
+    """A row of finger pairs: each pair shares a drain (`drains`, one net a pair), pairs
+    share their sources, and `dummies` dummy fingers close each end, on the source net."""
+    strips = [source] * (dummies + 1)
+    for drain in drains:
+        strips += [drain, source]
+    strips += [source] * dummies
+    fingers = [True] * dummies + [False] * (2 * len(drains)) + [True] * dummies
+    return Row(device, tuple(strips), tuple(fingers))
+
+
+def draw_row(d: Drawing, row: Row) -> dict[int, tuple[int, int]]:
+    """The row's diffusion, implant and strip contacts, after its rules are checked.
+    Returns each strip's met1 span (see strip_contacts)."""
+    check_rules(row)
+    diffusion(d, row)
+    implant(d, row)
+    return strip_contacts(d, row)
 
 
 def check_rules(row: Row) -> None:
@@ -206,3 +226,14 @@ def dummy_gate_pads(d: Drawing, row: Row, pad_top: int, net: str | None = None,
             d.add(t.MCON, mx, my, mx + t.CT_1, my + t.CT_1)
         centres.append((mx + t.CT_1 // 2, my + t.CT_1 // 2))
     return centres
+
+
+def dummy_gates_to_ring(d: Drawing, row: Row, pads, inner, ring: Ring) -> None:
+    """li from each dummy pad out to the body ring's li, at the pad's height."""
+    li_in = (ring.width.nm - t.LI_1) // 2
+    for x, y in pads:
+        y0, y1 = y - t.LICON_1 // 2 - t.LI_5, y + t.LICON_1 // 2 + t.LI_5
+        if x < row.strip_x(len(row.strip_nets) - 1) // 2:
+            d.add(t.LI, inner[0] - t.LI_1 - li_in, y0, x, y1, ring.net)
+        else:
+            d.add(t.LI, x, y0, inner[2] + t.LI_1 + li_in, y1, ring.net)

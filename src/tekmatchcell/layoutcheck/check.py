@@ -5,40 +5,71 @@ What it reports, per cell:
     rule  finding                                                   place in the report
     (a)   a matched group whose order is neither common-centroid   the group's centroid
           nor interdigitated
-    (b)   a row end that is not a dummy, in a row that holds a     the end finger's gate
-          finger of a matched group
-    (c)   a gate that no closed tap ring encloses                  the gate; with no tap
-                                                                   at all, one finding at
-                                                                   the centre of the gates
+    (b)   a row end that is not a dummy, in a row that holds a     the end device's centre
+          device of a matched group; in a 2-D MIM array, a unit
+          on the array's outer boundary that is not a dummy
+    (c)   a device that no closed tap ring encloses (a gate, a     the device; with no tap
+          resistor body, a MIM top plate)                          at all, one finding at
+                                                                   the centre of the devices
 
     error (exit status 2): a missing, empty or garbled GDS; no top cell or more than one;
-    no gate, or a gate under neither or both implants; a SPICE file that is missing, or
-    has no .subckt of the top cell's name, or no `* match:` line; a finger that joins no
-    SPICE device or more than one; a matched device name that no finger joins.
+    no device at all (no gate, no resistor body, no capm); a gate under neither or both
+    implants; a resistor body without two contact heads; a capm with no met3 under it; a
+    SPICE file that is missing, or has no .subckt of the top cell's name, or no `* match:`
+    line; a device of the GDS that joins no SPICE device, or can't be told apart from
+    another; a resistor or capacitor line whose unit count (m, 1 if not given) is not the
+    number of GDS units that join it; a matched device name that nothing joins.
 
 What it reads: the GDS alone, with klayout.db (never the library's descriptions or
 drawings), and the cell's SPICE subcircuit, whose `* match: NAME NAME ...` comment lines
 name the matched groups (instance names without the leading X).
 
+The devices it finds:
+
+    device       shape                                  terminal nets
+    MOS finger   gate = diff AND poly, under nsdm       gate, source, drain (one MOS3
+                 (nfet) or psdm (pfet)                  device a gate, never combined)
+    poly         body = poly AND the poly resistor      the nets of the two heads: the
+    resistor     marker (66/13), one polygon a unit     conducting poly touching the body
+    MIM unit     one capm (89/44) polygon               top = the capm's net; bottom = the
+                                                        net of the met3 under it
+
 How each finding is measured:
-- Fingers. gate = diff AND poly, source and drain = diff NOT poly; a gate under nsdm is an
-  nfet, under psdm a pfet. klayout.db.LayoutToNetlist extracts one MOS3 device per gate
-  (devices are never combined) and the nets of its terminals through licon, li, mcon,
-  met1, via and met2; the text labels on li, met1 and met2 name the nets.
-- Join. A finger belongs to the SPICE device of its kind whose gate net is the finger's
-  and whose {source, drain} nets are the finger's, in either order.
-- Rows. Fingers whose gates share one y span and one connected diffusion form a row,
-  ordered by the gate's x.
-- (a) Common-centroid: the mean gate centre of each device of the group (over all its
-  fingers, all rows) lies within CENTROID_TOLERANCE_NM of the group's mean gate centre, in
-  x and in y. Interdigitated: in every row the group's fingers read as runs of one length
-  that cycle through all of the group's devices in one fixed order and come round at
-  least once more (ABAB, AABBAABB, ABA; not AABB). Each device's run count is then equal
-  to the others' or one apart.
-- (b) A dummy is a finger of no matched group whose source and drain nets are the same.
-  The first and the last finger of each row that holds a matched finger must be dummies.
+- Nets. klayout.db.LayoutToNetlist joins sd, tap, conducting poly, li, met1 .. met4 and
+  capm through licon, mcon, via, via2 and via3; the text labels on li and met1 .. met4 name
+  the nets. Conducting poly is poly NOT 66/13, so a resistor body never joins its two heads.
+  capm and met3 are separate conductors: a via3 on a capm joins the capm to met4 only, a
+  via3 off every capm joins met3 to met4. A resistor's head net and a capm's two nets are
+  probed (LayoutToNetlist.probe_net) at a point inside the head, and inside the capm on
+  capm and on met3.
+- Join. A finger belongs to the SPICE MOS of its kind whose gate net is the finger's and
+  whose {source, drain} nets are the finger's, in either order. A resistor body belongs
+  to the SPICE poly resistor whose {r0, r1} nets are its two head nets, in either order;
+  a capm to the SPICE MIM capacitor whose top net is the capm's and whose bottom net is the
+  met3's. A net with no label is matched to a SPICE net that is no port of the subckt and
+  no label of the GDS: such a net is taken as known once one SPICE device alone fits the
+  unit that carries it, and the search runs until nothing more is learned (so a series
+  chain r0 -> a_1 -> a_2 -> r1 is followed from its labelled ends).
+- Matched devices. A MOS or MIM device of a `* match:` line is one device of its group.
+  Resistor units of one `* match:` line that share a net that is not a port (in series)
+  or both their nets (in parallel) are one resistor of the group.
+- Rows. Fingers whose gates share one y span and one connected diffusion form a row;
+  resistor bodies that share one y span form a row; capms that share one centre y form a
+  row of the MIM array, and those that share one centre x a column. Each row is ordered
+  by x.
+- (a) Common-centroid: the mean centre of each device of the group (over all its units,
+  all rows) lies within CENTROID_TOLERANCE_NM of the group's mean centre, in x and in y.
+  Interdigitated: in every row the group's units read as runs of one length that cycle
+  through all of the group's devices in one fixed order and come round at least once more
+  (ABAB, AABBAABB, ABA; not AABB).
+- (b) A dummy is a unit of no matched group whose two nets (source and drain, the two
+  heads, top and bottom) are the same. The first and the last unit of each row that holds
+  a matched unit must be dummies. A MIM array of two or more rows and two or more columns
+  that holds a matched unit must have a dummy in every unit of its first and last row and
+  its first and last column; an array of one row or one column is a row.
 - (c) The tap layer, merged; its holes (klayout.db.Region.holes) must together contain
-  every gate. A ring with a gap of one grid step has no hole, so every gate is found.
+  every gate, every resistor body and every capm (each as its bounding box). A ring with a
+  gap of one grid step has no hole, so every device is found.
 """
 from __future__ import annotations
 
@@ -52,14 +83,20 @@ import klayout.db as db
 # --- GDS layers read: (layer, datatype) -------------------------------------------------
 DRAWN = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "poly_res": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}  # text that names a metal's net
-# conducting layers, and the pairs that touch each other
-CONDUCTORS = ("sd", "tap", "poly", "li", "met1", "met2")
-CONTACTS = (("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"),
-            ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"))
+# text that names a metal's net
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+# conducting layers, and the pairs that touch each other. "poly_wire" is poly NOT the
+# resistor marker; "via3_capm" is via3 on a capm, "via3_met3" via3 off every capm.
+CONDUCTORS = ("sd", "tap", "poly_wire", "li", "met1", "met2", "met3", "capm", "met4")
+CONTACTS = (("sd", "licon"), ("tap", "licon"), ("poly_wire", "licon"), ("licon", "li"),
+            ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+            ("met2", "via2"), ("via2", "met3"), ("met3", "via3_met3"), ("via3_met3", "met4"),
+            ("capm", "via3_capm"), ("via3_capm", "met4"))
 GDS_HEADER = b"\x00\x06\x00\x02"  # the HEADER record that opens every GDSII stream
 
 # --- rule constants ----------------------------------------------------------------------
@@ -68,6 +105,10 @@ CENTROID_TOLERANCE_NM = 5   # rule (a): device centroid to group centroid, in x 
 COMMON_CENTROID = "common-centroid"
 INTERDIGITATED = "interdigitated"
 
+RES = "res"     # kind of a poly resistor body
+MIM = "mim"     # kind of a MIM capacitor unit
+NOUN = {"nfet": "gate", "pfet": "gate", RES: "body", MIM: "capm"}   # what a unit is called
+
 
 class LayoutCheckError(Exception):
     """An input that the check can't read or can't judge; the message names the file."""
@@ -75,16 +116,36 @@ class LayoutCheckError(Exception):
 
 @dataclass(frozen=True)
 class SpiceDevice:
-    name: str           # instance name without the leading X
-    drain: str
-    gate: str
-    source: str
+    name: str                 # instance name without the leading X
     model: str
+    nodes: tuple[str, ...]    # the nets, in the line's order (MOS: d g s b; R: r0 r1 [sub]; C: top bottom)
+    m: int = 1                # units in parallel (the m= parameter)
 
     @property
     def kind(self) -> str | None:
         model = self.model.lower()
-        return "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
+        if "nfet" in model:
+            return "nfet"
+        if "pfet" in model:
+            return "pfet"
+        if "cap_mim" in model:
+            return MIM
+        if re.search(r"res_\w*po", model):
+            return RES
+        return None
+
+    # MOS terminals
+    @property
+    def drain(self) -> str:
+        return self.nodes[0]
+
+    @property
+    def gate(self) -> str:
+        return self.nodes[1]
+
+    @property
+    def source(self) -> str:
+        return self.nodes[2]
 
 
 @dataclass(frozen=True)
@@ -95,8 +156,24 @@ class Subckt:
     groups: tuple[tuple[str, ...], ...]   # one per `* match:` line
 
 
+class _Placed:
+    """A device unit's centre, from its box in nm; is_dummy from its nets and group."""
+
+    @property
+    def x_nm(self) -> float:
+        return (self.x0_nm + self.x1_nm) / 2
+
+    @property
+    def y_nm(self) -> float:
+        return (self.y0_nm + self.y1_nm) / 2
+
+    @property
+    def noun(self) -> str:
+        return NOUN[self.kind]
+
+
 @dataclass(frozen=True)
-class Finger:
+class Finger(_Placed):
     """One poly finger over diffusion: its nets, its gate box in nm, its diffusion."""
     kind: str
     gate: str
@@ -109,18 +186,33 @@ class Finger:
     diffusion: int           # index of the merged diffusion polygon under the gate
     device: str = ""         # the SPICE device that it joins
     group: tuple[str, ...] = ()   # the matched group of that device, if any
-
-    @property
-    def x_nm(self) -> float:
-        return (self.x0_nm + self.x1_nm) / 2
-
-    @property
-    def y_nm(self) -> float:
-        return (self.y0_nm + self.y1_nm) / 2
+    member: str = ""         # the device of the group that it counts for in rule (a)
 
     @property
     def is_dummy(self) -> bool:
         return not self.group and self.source == self.drain
+
+
+@dataclass(frozen=True)
+class Unit(_Placed):
+    """One resistor body (kind RES) or one capm (kind MIM): its two nets and its box in nm.
+
+    For a resistor, a and b are the nets of its two heads (the lower or left head first);
+    for a MIM unit, a is the top plate's net and b the bottom plate's."""
+    kind: str
+    a: str
+    b: str
+    x0_nm: int
+    y0_nm: int
+    x1_nm: int
+    y1_nm: int
+    device: str = ""
+    group: tuple[str, ...] = ()
+    member: str = ""
+
+    @property
+    def is_dummy(self) -> bool:
+        return not self.group and self.a == self.b
 
 
 @dataclass(frozen=True)
@@ -200,42 +292,75 @@ def _joined_lines(text: str) -> list[str]:
     return lines
 
 
+# nets that each kind of device line must have (a resistor's substrate net may be left off)
+NODE_COUNTS = {"nfet": (4,), "pfet": (4,), RES: (2, 3), MIM: (2,)}
+
+
 def _device(line: str, path: Path) -> SpiceDevice:
-    """`Xname d g s b model w=.. l=.. nf=..`"""
+    """`Xname d g s b model w=.. l=.. nf=..`, `Xname r0 r1 sub model w=.. l=..` or
+    `Xname top bottom model w=.. l=.. m=..`."""
     words = [w for w in line.split() if "=" not in w]
-    if len(words) < 6:
+    params = dict(w.split("=", 1) for w in line.split() if "=" in w and not w.startswith("="))
+    if len(words) < 3:
         raise LayoutCheckError(f"{path}: can't read the device line {line.strip()!r}")
-    name, d, g, s, _b, model = words[:6]
-    return SpiceDevice(name[1:], d, g, s, model)
+    device = SpiceDevice(words[0][1:], words[-1], tuple(words[1:-1]))
+    counts = NODE_COUNTS.get(device.kind, ())
+    if device.kind is None and len(words) < 6:
+        raise LayoutCheckError(f"{path}: can't read the device line {line.strip()!r}")
+    if counts and len(device.nodes) not in counts:
+        raise LayoutCheckError(f"{path}: the {device.kind} line {line.strip()!r} has "
+                               f"{len(device.nodes)} nets, not {' or '.join(map(str, counts))}")
+    if device.kind in (RES, MIM):
+        m = {k.lower(): v for k, v in params.items()}.get("m", "1")
+        if not re.fullmatch(r"[1-9][0-9]*", m):
+            raise LayoutCheckError(f"{path}: m={m} of {line.strip()!r} is not a whole count")
+        device = replace(device, m=int(m))
+    return device
 
 
 # --- extraction --------------------------------------------------------------------------
 
-def extract_fingers(layout: db.Layout, top: db.Cell, path: Path) -> list[Finger]:
-    """One finger per gate, with its terminal nets, from the GDS alone."""
+@dataclass(frozen=True)
+class Extraction:
+    fingers: list[Finger]
+    units: list[Unit]              # resistor bodies and MIM units
+    labels: frozenset[str]         # every net name that a label of the GDS gives
+
+
+def extract(layout: db.Layout, top: db.Cell, path: Path) -> Extraction:
+    """Every MOS finger, resistor body and MIM unit, with its nets, from the GDS alone."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = {name: l2n.make_layer(layout.layer(*ld), name) for name, ld in DRAWN.items()}
     layer["gate"] = layer["diff"] & layer["poly"]
     layer["sd"] = layer["diff"] - layer["poly"]
+    layer["poly_wire"] = layer["poly"] - layer["poly_res"]
+    layer["body"] = layer["poly"] & layer["poly_res"]
+    layer["via3_capm"] = layer["via3"] & layer["capm"]
+    layer["via3_met3"] = layer["via3"] - layer["capm"]
     gates = {"nfet": layer["gate"] & layer["nsdm"], "pfet": layer["gate"] & layer["psdm"]}
+    if layer["gate"].is_empty() and layer["body"].is_empty() and layer["capm"].is_empty():
+        raise LayoutCheckError(f"{path}: no device: no gate (no poly over diffusion), no resistor "
+                               "body (poly AND 66/13) and no MIM plate (capm)")
     _gates_have_one_implant(layer["gate"], gates, layout.dbu, path)
-    for name in ("gate", "sd"):
+    for name in ("gate", "sd", "poly_wire", "via3_capm", "via3_met3"):
         l2n.register(layer[name], name)
     for kind, region in gates.items():
         l2n.register(region, f"{kind}.gate")
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
-                            {"SD": layer["sd"], "G": region, "P": layer["poly"]})
+                            {"SD": layer["sd"], "G": region, "P": layer["poly_wire"]})
     _connect(l2n, layout, layer)
     l2n.extract_netlist()   # devices stay one per gate: the netlist is never combined
     circuit = l2n.netlist().circuit_by_name(top.name)
     polygons = {kind: list(region.merged().each()) for kind, region in gates.items()}
     diffusions = list(layer["diff"].merged().each())
-    return [_finger(device, polygons, diffusions, layout.dbu, path) for device in circuit.each_device()]
+    fingers = [_finger(device, polygons, diffusions, layout.dbu, path) for device in circuit.each_device()]
+    units = (_resistor_bodies(l2n, layer, layout.dbu, path)
+             + _mim_units(l2n, layer, layout.dbu, path))
+    labels = frozenset(n.expanded_name() for n in circuit.each_net() if n.name)
+    return Extraction(fingers, units, labels)
 
 
 def _gates_have_one_implant(gate: db.Region, gates: dict, dbu: float, path: Path) -> None:
-    if gate.is_empty():
-        raise LayoutCheckError(f"{path}: no gate (no poly over diffusion)")
     for region, what in ((gate - gates["nfet"] - gates["pfet"], "neither nsdm nor psdm"),
                          (gates["nfet"] & gates["pfet"], "both nsdm and psdm")):
         if not region.is_empty():
@@ -270,31 +395,65 @@ def _finger(device: db.Device, gates: dict[str, list], diffusions: list, dbu: fl
                                f"({centre.x:.3f}, {centre.y:.3f}) um")
     box, nm = boxes[0], dbu * 1000
     return Finger(kind, _net_name(device, "G"), _net_name(device, "S"), _net_name(device, "D"),
-                  round(box.left * nm), round(box.bottom * nm), round(box.right * nm),
-                  round(box.top * nm), under[0])
+                  *_box_nm(box, dbu), under[0])
 
 
-# --- joining the fingers to the SPICE devices ----------------------------------------------
+def _box_nm(box: db.Box, dbu: float) -> tuple[int, int, int, int]:
+    nm = dbu * 1000
+    return round(box.left * nm), round(box.bottom * nm), round(box.right * nm), round(box.top * nm)
 
-def join(fingers: list[Finger], subckt: Subckt, spice: Path) -> list[Finger]:
-    """Each finger with the SPICE device, and the matched group, that it belongs to."""
-    group_of = _group_of(subckt, spice)
-    joined = []
-    for f in fingers:
-        matches = [d for d in subckt.devices if d.kind == f.kind and d.gate == f.gate
-                   and {d.source, d.drain} == {f.source, f.drain}]
-        if len(matches) != 1:
-            how = "no SPICE device" if not matches else "more than one SPICE device"
-            raise LayoutCheckError(
-                f"{spice}: the {f.kind} finger at ({f.x_nm / 1000:.3f}, {f.y_nm / 1000:.3f}) um "
-                f"(gate {f.gate}, source/drain {f.source} {f.drain}) joins {how} of .subckt {subckt.name}")
-        name = matches[0].name
-        joined.append(replace(f, device=name, group=group_of.get(name, ())))
-    missing = sorted(set(group_of) - {f.device for f in joined})
-    if missing:
-        raise LayoutCheckError(f"{spice}: matched device(s) {', '.join(missing)} join no finger of the GDS")
-    return joined
 
+def _where(box: db.Box, dbu: float) -> str:
+    return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um"
+
+
+def _inner_point(polygon: db.Polygon) -> db.Point:
+    """A point inside the polygon, off its edges: the vertex mean of one of its trapezoids."""
+    for part in polygon.decompose_trapezoids():
+        points = list(part.each_point())
+        spot = db.Point(round(sum(p.x for p in points) / len(points)),
+                        round(sum(p.y for p in points) / len(points)))
+        if polygon.inside(spot):
+            return spot
+    return polygon.bbox().center()
+
+
+def _probe(l2n: db.LayoutToNetlist, region: db.Region, spot: db.Point) -> str | None:
+    net = l2n.probe_net(region, spot)
+    return net.expanded_name() if net is not None else None
+
+
+def _resistor_bodies(l2n: db.LayoutToNetlist, layer: dict, dbu: float, path: Path) -> list[Unit]:
+    """One unit per body polygon; its nets those of the two heads (conducting poly) it touches."""
+    units = []
+    for body in layer["body"].merged().each():
+        heads = list(layer["poly_wire"].interacting(db.Region(body)).merged().each())
+        box = body.bbox()
+        if len(heads) != 2:
+            raise LayoutCheckError(f"{path}: the resistor body at {_where(box, dbu)} touches "
+                                   f"{len(heads)} contact head(s) of poly, not 2")
+        heads.sort(key=lambda h: (h.bbox().center().y, h.bbox().center().x))
+        a, b = (_probe(l2n, layer["poly_wire"], _inner_point(h)) for h in heads)
+        if a is None or b is None:
+            raise LayoutCheckError(f"{path}: a head of the resistor body at {_where(box, dbu)} "
+                                   "can't be probed for its net")
+        units.append(Unit(RES, a, b, *_box_nm(box, dbu)))
+    return units
+
+
+def _mim_units(l2n: db.LayoutToNetlist, layer: dict, dbu: float, path: Path) -> list[Unit]:
+    """One unit per capm polygon; top = its own net, bottom = the met3's under it."""
+    units = []
+    for plate in layer["capm"].merged().each():
+        spot, box = _inner_point(plate), plate.bbox()
+        top, bottom = _probe(l2n, layer["capm"], spot), _probe(l2n, layer["met3"], spot)
+        if bottom is None:
+            raise LayoutCheckError(f"{path}: the capm at {_where(box, dbu)} has no met3 under it")
+        units.append(Unit(MIM, top, bottom, *_box_nm(box, dbu)))
+    return units
+
+
+# --- joining the devices to the SPICE devices ----------------------------------------------
 
 def _group_of(subckt: Subckt, spice: Path) -> dict[str, tuple[str, ...]]:
     group_of: dict[str, tuple[str, ...]] = {}
@@ -306,20 +465,211 @@ def _group_of(subckt: Subckt, spice: Path) -> dict[str, tuple[str, ...]]:
     return group_of
 
 
+def _is_anonymous(net: str) -> bool:
+    """A net that no label names: KLayout calls it $N."""
+    return net.startswith("$")
+
+
+def _terminals(device: SpiceDevice) -> tuple[str, ...]:
+    """The nets that a piece's nets are matched to: d g s, r0 r1, or top bottom."""
+    return device.nodes[:3] if device.kind in ("nfet", "pfet") else device.nodes[:2]
+
+
+def _pairings(piece, device: SpiceDevice) -> list[list[tuple[str, str]]]:
+    """Each way of reading the piece's nets as the device's: (layout net, SPICE net) pairs."""
+    if isinstance(piece, Finger):
+        d, g, s = _terminals(device)
+        return [[(piece.gate, g), (piece.source, s), (piece.drain, d)],
+                [(piece.gate, g), (piece.source, d), (piece.drain, s)]]
+    one, other = _terminals(device)
+    if piece.kind == MIM:
+        return [[(piece.a, one), (piece.b, other)]]
+    return [[(piece.a, one), (piece.b, other)], [(piece.a, other), (piece.b, one)]]
+
+
+def _fits(piece, device: SpiceDevice, nets: dict[str, str], taken: set[str],
+          free: set[str]) -> list[dict[str, str]]:
+    """Each way that the piece's nets can stand for the device's: the new net matches it needs.
+
+    A net already matched must stand for the same SPICE net; an unlabelled net not yet
+    matched may stand for a free SPICE net (no port, no label) that no other net stands for."""
+    ways = []
+    for pairs in _pairings(piece, device):
+        new: dict[str, str] = {}
+        for net, want in pairs:
+            have = nets.get(net, new.get(net))
+            if have is None and _is_anonymous(net) and want in free and want not in taken \
+                    and want not in new.values():
+                new[net] = want
+            elif have != want:
+                break
+        else:
+            if new not in ways:
+                ways.append(new)
+    return ways
+
+
+def _alike(device: SpiceDevice) -> tuple:
+    """Resistors or capacitors that no layout can tell apart: one kind, one model, the same
+    two nets. A MOS line is a class of its own (its fingers all join it)."""
+    if device.kind in ("nfet", "pfet"):
+        return device.kind, device.name, ()
+    a, b = _terminals(device)
+    return device.kind, device.model.lower(), (a, b) if device.kind == MIM else tuple(sorted((a, b)))
+
+
+def _where_piece(piece) -> str:
+    place = f"({piece.x_nm / 1000:.3f}, {piece.y_nm / 1000:.3f}) um"
+    if isinstance(piece, Finger):
+        return f"the {piece.kind} finger at {place} (gate {piece.gate}, source/drain {piece.source} {piece.drain})"
+    what = "resistor body" if piece.kind == RES else "MIM unit (capm)"
+    return f"the {what} at {place} (nets {piece.a} {piece.b})"
+
+
+def join(fingers: list[Finger], units: list[Unit], subckt: Subckt, labels: frozenset[str],
+         spice: Path) -> tuple[list[Finger], list[Unit]]:
+    """Each finger, resistor body and MIM unit with the SPICE device, the matched group and
+    the member of that group that it belongs to.
+
+    Labelled nets stand for the SPICE nets of their names. The others are learnt: a piece
+    that one SPICE device (or one class of alike resistors or capacitors) alone fits
+    joins it, and the nets it fits by are then known; this runs until nothing more is
+    learnt. A piece left with no fit, or with more than one, is an error."""
+    group_of = _group_of(subckt, spice)
+    pieces = list(fingers) + list(units)
+    devices = [d for d in subckt.devices if d.kind is not None]
+    free = {n for d in devices for n in _terminals(d)} - set(subckt.ports) - labels
+    nets = {n: n for p in pieces for n in _nets_of(p) if not _is_anonymous(n)}
+    taken = set(nets.values())
+    classes: dict[int, tuple] = {}   # piece index -> the _alike key of the devices that it joins
+    learning = True
+    while learning:
+        learning = False
+        for i, piece in enumerate(pieces):
+            if i in classes:
+                continue
+            options = {}
+            for d in devices:
+                if d.kind == piece.kind:
+                    for new in _fits(piece, d, nets, taken, free):
+                        options[(_alike(d), tuple(sorted(new.items())))] = new
+            if len(options) == 1:
+                (key, _), new = next(iter(options.items()))
+                classes[i] = key
+                nets.update(new)
+                taken.update(new.values())
+                learning = True
+    for i, piece in enumerate(pieces):
+        if i not in classes:
+            fits = {_alike(d) for d in devices if d.kind == piece.kind and _fits(piece, d, nets, taken, free)}
+            how = "no SPICE device" if not fits else "more than one SPICE device"
+            raise LayoutCheckError(f"{spice}: {_where_piece(piece)} joins {how} of .subckt {subckt.name}")
+    joined = list(pieces)
+    for key in sorted(set(classes.values())):
+        alike = [d for d in devices if _alike(d) == key]
+        mine = sorted((i for i, k in classes.items() if k == key),
+                      key=lambda i: (pieces[i].y_nm, pieces[i].x_nm))
+        if key[0] in ("nfet", "pfet"):
+            slots = [alike[0].name] * len(mine)
+        else:
+            slots = _unit_slots(alike, [pieces[i] for i in mine], key, group_of, spice)
+        for i, name in zip(mine, slots):
+            joined[i] = replace(pieces[i], device=name, group=group_of.get(name, ()))
+    named = {p.device for p in joined}
+    for d in devices:
+        if d.kind in (RES, MIM) and d.name not in named:
+            raise LayoutCheckError(f"{spice}: {d.name} (m={d.m}) joins no {NOUN[d.kind]} of the GDS")
+    missing = sorted(set(group_of) - named)
+    if missing:
+        raise LayoutCheckError(f"{spice}: matched device(s) {', '.join(missing)} join no device of the GDS")
+    members = _members(subckt)
+    joined = [replace(p, member=members.get(p.device, p.device)) for p in joined]
+    return joined[:len(fingers)], joined[len(fingers):]
+
+
+def _nets_of(piece) -> tuple[str, ...]:
+    return (piece.gate, piece.source, piece.drain) if isinstance(piece, Finger) else (piece.a, piece.b)
+
+
+def _unit_slots(alike: list[SpiceDevice], units: list[Unit], key: tuple, group_of: dict,
+                spice: Path) -> list[str]:
+    """The device that each unit of one class joins: the lines in order, each m units."""
+    names = " ".join(d.name for d in alike)
+    if len(alike) > 1 and any(d.name in group_of for d in alike):
+        raise LayoutCheckError(f"{spice}: matched devices {names} have the same nets; "
+                               "the GDS can't tell them apart")
+    want = sum(d.m for d in alike)
+    if len(units) != want:
+        what = "resistor bodies" if key[0] == RES else "MIM units (capm)"
+        raise LayoutCheckError(f"{spice}: {len(units)} {what} of the GDS join {names} "
+                               f"(nets {' '.join(key[2])}), whose m adds up to {want}")
+    return [d.name for d in alike for _ in range(d.m)]
+
+
+def _members(subckt: Subckt) -> dict[str, str]:
+    """Resistor units of one group in series (a shared net that is no port) or in parallel
+    (both nets shared) are one resistor: each unit's name to the resistor's, "Ra1+Ra2+..".
+
+    Every other device counts as itself."""
+    by_name = {d.name: d for d in subckt.devices}
+    members: dict[str, str] = {}
+    for group in subckt.groups:
+        units = [by_name[n] for n in group if n in by_name and by_name[n].kind == RES]
+        parent = {d.name: d.name for d in units}
+
+        def root(name: str) -> str:
+            while parent[name] != name:
+                name = parent[name]
+            return name
+
+        for i, one in enumerate(units):
+            for other in units[i + 1:]:
+                one_nets, other_nets = set(_terminals(one)), set(_terminals(other))
+                if (one_nets & other_nets) - set(subckt.ports) or one_nets == other_nets:
+                    parent[root(other.name)] = root(one.name)
+        for d in units:
+            members[d.name] = "+".join(u.name for u in units if root(u.name) == root(d.name))
+    return members
+
+
+# --- rows ------------------------------------------------------------------------------------
+
 def rows_of(fingers: list[Finger]) -> list[list[Finger]]:
     """Fingers on one diffusion with one gate y span, each row ordered by the gate's x."""
     rows: dict[tuple[int, int, int], list[Finger]] = {}
     for f in fingers:
         rows.setdefault((f.diffusion, f.y0_nm, f.y1_nm), []).append(f)
-    ordered = [sorted(row, key=lambda f: f.x_nm) for row in rows.values()]
+    return _ordered(rows.values())
+
+
+def resistor_rows(units: list[Unit]) -> list[list[Unit]]:
+    """Resistor bodies with one y span, each row ordered by x."""
+    rows: dict[tuple[int, int], list[Unit]] = {}
+    for u in units:
+        if u.kind == RES:
+            rows.setdefault((u.y0_nm, u.y1_nm), []).append(u)
+    return _ordered(rows.values())
+
+
+def mim_rows(units: list[Unit]) -> list[list[Unit]]:
+    """MIM units with one centre y: the rows of the array, each ordered by x."""
+    rows: dict[float, list[Unit]] = {}
+    for u in units:
+        if u.kind == MIM:
+            rows.setdefault(u.y_nm, []).append(u)
+    return _ordered(rows.values())
+
+
+def _ordered(rows) -> list[list]:
+    ordered = [sorted(row, key=lambda f: f.x_nm) for row in rows]
     return sorted(ordered, key=lambda row: (row[0].y_nm, row[0].x_nm))
 
 
 # --- (a) the order of a matched group --------------------------------------------------------
-# A placed finger is (device, x, y); a row is a list of them.
+# A placed unit is (device, x, y); a row is a list of them.
 
 def is_common_centroid(rows, tolerance: float = CENTROID_TOLERANCE_NM) -> bool:
-    """Every device's mean gate centre lies within `tolerance` of the group's, in x and in y."""
+    """Every device's mean centre lies within `tolerance` of the group's, in x and in y."""
     placed = [f for row in rows for f in row]
     gx, gy = _mean(placed)
     for device in {name for name, _, _ in placed}:
@@ -371,12 +721,12 @@ def _runs(names: list[str]) -> list[tuple[str, int]]:
     return runs
 
 
-def check_order(cell: str, subckt: Subckt, rows: list[list[Finger]]) -> list[Finding]:
+def check_order(cell: str, subckt: Subckt, rows: list[list]) -> list[Finding]:
     findings = []
     for group in subckt.groups:
-        placed = [[(f.device, f.x_nm, f.y_nm) for f in row if f.group == group] for row in rows]
+        placed = [[(f.member, f.x_nm, f.y_nm) for f in row if f.group == group] for row in rows]
         placed = [row for row in placed if row]
-        if placement(placed) is None:
+        if placed and placement(placed) is None:
             gx, gy = _mean([f for row in placed for f in row])
             order = " / ".join(" ".join(f"{n}*{k}" for n, k in _runs([f[0] for f in row])) for row in placed)
             findings.append(Finding(cell, "a", ",".join(group),
@@ -386,36 +736,56 @@ def check_order(cell: str, subckt: Subckt, rows: list[list[Finger]]) -> list[Fin
 
 # --- (b) dummies at the row ends ----------------------------------------------------------------
 
-def check_row_ends(cell: str, rows: list[list[Finger]]) -> list[Finding]:
+def _groups_text(units) -> str:
+    return " ".join(",".join(g) for g in sorted({u.group for u in units if u.group}))
+
+
+def check_row_ends(cell: str, rows: list[list]) -> list[Finding]:
     findings = []
     for row in rows:
-        groups = sorted({f.group for f in row if f.group})
-        if not groups:
+        if not any(f.group for f in row):
             continue
         for end in [row[0]] if len(row) == 1 else [row[0], row[-1]]:
             if not end.is_dummy:
-                findings.append(Finding(cell, "b", " ".join(",".join(g) for g in groups),
-                                        f"row end finger of {end.device} is not a dummy", end.x_nm, end.y_nm))
+                noun = "finger" if isinstance(end, Finger) else end.noun
+                findings.append(Finding(cell, "b", _groups_text(row),
+                                        f"row end {noun} of {end.device} is not a dummy", end.x_nm, end.y_nm))
     return findings
+
+
+def check_array_edge(cell: str, units: list[Unit]) -> list[Finding]:
+    """Every MIM unit on the array's outer boundary is a dummy; one row or column is a row."""
+    mim = [u for u in units if u.kind == MIM]
+    xs, ys = sorted({u.x_nm for u in mim}), sorted({u.y_nm for u in mim})
+    if not any(u.group for u in mim):
+        return []
+    if len(xs) < 2 or len(ys) < 2:
+        line = sorted(mim, key=lambda u: (u.x_nm, u.y_nm))
+        return check_row_ends(cell, [line])
+    edge = [u for u in mim if u.x_nm in (xs[0], xs[-1]) or u.y_nm in (ys[0], ys[-1])]
+    return [Finding(cell, "b", _groups_text(mim),
+                    f"capm of {u.device} on the array's outer boundary is not a dummy", u.x_nm, u.y_nm)
+            for u in sorted(edge, key=lambda u: (u.y_nm, u.x_nm)) if not u.is_dummy]
 
 
 # --- (c) the closed tap ring ----------------------------------------------------------------------
 
-def check_ring(cell: str, layout: db.Layout, top: db.Cell, fingers: list[Finger]) -> list[Finding]:
+def check_ring(cell: str, layout: db.Layout, top: db.Cell, devices: list) -> list[Finding]:
+    """Each gate, resistor body and capm lies in a hole of the merged tap."""
     tap = db.Region(top.begin_shapes_rec(layout.layer(*DRAWN["tap"]))).merged()
     if tap.is_empty():
-        x = (min(f.x0_nm for f in fingers) + max(f.x1_nm for f in fingers)) / 2
-        y = (min(f.y0_nm for f in fingers) + max(f.y1_nm for f in fingers)) / 2
+        x = (min(f.x0_nm for f in devices) + max(f.x1_nm for f in devices)) / 2
+        y = (min(f.y0_nm for f in devices) + max(f.y1_nm for f in devices)) / 2
         return [Finding(cell, "c", "all", "no tap at all, so no ring encloses the devices", x, y)]
     holes = tap.holes()
     per_nm = 1 / (layout.dbu * 1000)
     findings = []
-    for f in fingers:
-        gate = db.Region(db.Box(round(f.x0_nm * per_nm), round(f.y0_nm * per_nm),
-                                round(f.x1_nm * per_nm), round(f.y1_nm * per_nm)))
-        if not (gate - holes).is_empty():
+    for f in devices:
+        shape = db.Region(db.Box(round(f.x0_nm * per_nm), round(f.y0_nm * per_nm),
+                                 round(f.x1_nm * per_nm), round(f.y1_nm * per_nm)))
+        if not (shape - holes).is_empty():
             findings.append(Finding(cell, "c", ",".join(f.group) or "none",
-                                    f"gate of {f.device} lies in no closed tap ring", f.x_nm, f.y_nm))
+                                    f"{f.noun} of {f.device} lies in no closed tap ring", f.x_nm, f.y_nm))
     return findings
 
 
@@ -425,12 +795,14 @@ def check_cell(gds: Path, spice: Path) -> tuple[str, list[Finding]]:
     """The cell's name and its findings; an input that can't be judged raises LayoutCheckError."""
     gds, spice = Path(gds), Path(spice)
     layout, top = read_layout(gds)
-    fingers = extract_fingers(layout, top, gds)
+    found = extract(layout, top, gds)
     subckt = read_subckt(spice, top.name)
-    fingers = join(fingers, subckt, spice)
-    rows = rows_of(fingers)
-    findings = (check_order(top.name, subckt, rows) + check_row_ends(top.name, rows)
-                + check_ring(top.name, layout, top, fingers))
+    fingers, units = join(found.fingers, found.units, subckt, found.labels, spice)
+    devices = fingers + units
+    rows = rows_of(fingers) + resistor_rows(units)
+    findings = (check_order(top.name, subckt, rows + mim_rows(units))
+                + check_row_ends(top.name, rows) + check_array_edge(top.name, units)
+                + check_ring(top.name, layout, top, devices))
     return top.name, findings
 
 

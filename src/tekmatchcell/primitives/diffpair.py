@@ -34,21 +34,13 @@ def describe(name: str, device: Mos, pairs_per_device: int, ring: Ring, dummies:
 
 def row_of(cell: DiffPair) -> Row:
     drains = {"A": cell.outn, "B": cell.outp}
-    strips = [cell.tail] * (cell.dummies + 1)
-    for pair in cell.order:
-        strips += [drains[pair], cell.tail]
-    strips += [cell.tail] * cell.dummies
-    fingers = [True] * cell.dummies + [False] * (2 * len(cell.order)) + [True] * cell.dummies
-    return Row(cell.device, tuple(strips), tuple(fingers))
+    return mos.row_of_pairs(cell.device, [drains[pair] for pair in cell.order], cell.tail, cell.dummies)
 
 
 def draw(cell: DiffPair) -> Drawing:
     d = Drawing(cell.name)
     row = row_of(cell)
-    mos.check_rules(row)
-    mos.diffusion(d, row)
-    mos.implant(d, row)
-    strip_m1 = mos.strip_contacts(d, row)
+    strip_m1 = mos.draw_row(d, row)
     gate_nets = tuple(cell.inp if pair == "A" else cell.inn for pair in cell.order)
     contacts = mos.pair_gates(d, row, gate_nets)
     li_bottom = min(r.y0 for r in d.on(t.LI))
@@ -62,7 +54,7 @@ def draw(cell: DiffPair) -> Drawing:
     _drain_strips(d, row, cell, strip_m1, drain_rails)
     _tail_strips(d, row, cell, strip_m1, top_rails)
     inner, _ = guard_ring_around(d, cell.ring, cell.device.kind)
-    _dummy_gates_to_ring(d, row, pads, inner, cell)
+    mos.dummy_gates_to_ring(d, row, pads, inner, cell.ring)
     x0 = row.strip_x(0)
     x1 = row.strip_x(len(row.strip_nets) - 1)
     draw_rails(d, {**top_rails, **drain_rails}, x0, x1)
@@ -89,14 +81,3 @@ def _tail_strips(d, row: Row, cell: DiffPair, strip_m1, rails) -> None:
     for j, net in enumerate(row.strip_nets):
         if net == cell.tail:
             strip_to_rails(d, row.strip_x(j), strip_m1[j][0], rails[cell.tail], [rails[cell.tail]], net)
-
-
-def _dummy_gates_to_ring(d, row: Row, pads, inner, cell: DiffPair) -> None:
-    """li from each dummy pad out to the ring's li, at the pad's height."""
-    li_in = (cell.ring.width.nm - t.LI_1) // 2
-    for x, y in pads:
-        y0, y1 = y - t.LICON_1 // 2 - t.LI_5, y + t.LICON_1 // 2 + t.LI_5
-        if x < row.strip_x(len(row.strip_nets) - 1) // 2:
-            d.add(t.LI, inner[0] - t.LI_1 - li_in, y0, x, y1, cell.body_net)
-        else:
-            d.add(t.LI, x, y0, inner[2] + t.LI_1 + li_in, y1, cell.body_net)

@@ -41,22 +41,13 @@ def describe(name: str, device: Mos, ratio: int, ring: Ring, dummies: int = 1,
 
 def row_of(cell: Mirror) -> Row:
     nets = {"D": cell.diode_net, "O": cell.output_net}
-    rail = cell.rail_net
-    strips = [rail] * (cell.dummies + 1)
-    for pair in cell.order:
-        strips += [nets[pair], rail]
-    strips += [rail] * cell.dummies
-    fingers = [True] * cell.dummies + [False] * (2 * len(cell.order)) + [True] * cell.dummies
-    return Row(cell.device, tuple(strips), tuple(fingers))
+    return mos.row_of_pairs(cell.device, [nets[pair] for pair in cell.order], cell.rail_net, cell.dummies)
 
 
 def draw(cell: Mirror) -> Drawing:
     d = Drawing(cell.name)
     row = row_of(cell)
-    mos.check_rules(row)
-    mos.diffusion(d, row)
-    mos.implant(d, row)
-    strip_m1 = mos.strip_contacts(d, row)
+    strip_m1 = mos.draw_row(d, row)
     gate_y0, gate_y1 = mos.gates(d, row, cell.diode_net)
     rail_top = min(y0 for y0, _ in strip_m1.values()) - t.M1_2
     pads = mos.dummy_gate_pads(d, row, pad_top=min(rail_top - t.M1_5 - t.CT_1 // 2 + t.LICON_1 // 2,

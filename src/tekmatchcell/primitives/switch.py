@@ -38,21 +38,13 @@ def describe(name: str, device: Mos, fingers: int, r_gate: tuple, r_body: tuple,
 
 
 def row_of(cell: SwitchDevice) -> Row:
-    strips = [cell.s] * (cell.dummies + 1)
-    for _ in range(cell.fingers // 2):
-        strips += [cell.d, cell.s]
-    strips += [cell.s] * cell.dummies
-    fingers = [True] * cell.dummies + [False] * cell.fingers + [True] * cell.dummies
-    return Row(cell.device, tuple(strips), tuple(fingers))
+    return mos.row_of_pairs(cell.device, [cell.d] * (cell.fingers // 2), cell.s, cell.dummies)
 
 
 def draw(cell: SwitchDevice) -> Drawing:
     d = Drawing(cell.name)
     row = row_of(cell)
-    mos.check_rules(row)
-    mos.diffusion(d, row)
-    mos.implant(d, row)
-    strip_m1 = mos.strip_contacts(d, row)
+    strip_m1 = mos.draw_row(d, row)
     gate_y0, gate_y1 = mos.gates(d, row, cell.gate_node)
     li_bottom = min(r.y0 for r in d.on(t.LI))
     pads = mos.dummy_gate_pads(d, row, pad_top=min(-t.NSD_5A - t.LICON_9, li_bottom - t.LI_3 - t.LI_5),
@@ -61,7 +53,7 @@ def draw(cell: SwitchDevice) -> Drawing:
     bottom = stack_rails((cell.s,), min(y0 for y0, _ in strip_m1.values()) - RAIL_SPACE_NM, upward=False)
     _strips(d, row, cell, strip_m1, gate_y0, gate_y1, top, bottom)
     pw_inner, pw_outer = guard_ring_around(d, cell.body_ring, "nfet")
-    _dummy_gates_to_ring(d, row, pads, pw_inner, cell.body_ring)
+    mos.dummy_gates_to_ring(d, row, pads, pw_inner, cell.body_ring)
     x_first, x_last = row.strip_x(0), row.strip_x(len(row.strip_nets) - 1)
     draw_rails(d, {cell.d: top[cell.d], cell.s: bottom[cell.s]}, x_first, x_last)
     well_outer = _deep_nwell(d, cell, pw_outer)
@@ -87,17 +79,6 @@ def _strips(d, row: Row, cell: SwitchDevice, strip_m1, gate_y0, gate_y1, top, bo
             strip_to_rails(d, x, strip_m1[j][0], top[cell.d], list(top.values()), net)
         else:
             strip_to_rails(d, x, strip_m1[j][1], bottom[cell.s], [bottom[cell.s]], net)
-
-
-def _dummy_gates_to_ring(d, row: Row, pads, inner, ring: Ring) -> None:
-    """li from each dummy pad out to the body ring's li, at the pad's height."""
-    li_in = (ring.width.nm - t.LI_1) // 2
-    for x, y in pads:
-        y0, y1 = y - t.LICON_1 // 2 - t.LI_5, y + t.LICON_1 // 2 + t.LI_5
-        if x < row.strip_x(len(row.strip_nets) - 1) // 2:
-            d.add(t.LI, inner[0] - t.LI_1 - li_in, y0, x, y1, ring.net)
-        else:
-            d.add(t.LI, x, y0, inner[2] + t.LI_1 + li_in, y1, ring.net)
 
 
 def _deep_nwell(d, cell: SwitchDevice, pw_outer) -> tuple[int, int, int, int]:
