@@ -13,6 +13,32 @@
     missing, empty, without `* match:`, of
     another subckt, or with a net (nokit)
     that no finger carries
+    every cell that the sizing lists            clean (drawn and netlisted as the build does)
+
+    rpair (resistor array)                      expected
+    as built; flipped south                     clean
+    order AAAABBBB                              one (a) finding
+    dummies=0, no Xrdummy line                  (b) at the first and the last body
+    a 5 nm gap in the tap ring, each side       (c) at every body
+    no tap at all                               one (c) finding
+    XRa1's net na renamed nokit in the SPICE    LayoutCheckError naming the SPICE, exit 2
+    every matched body                          its two heads on two nets (the body does
+                                                not conduct)
+
+    mimcase (hand-written 4 x 4 MIM array)      expected
+    DDDD/DABD/DBAD/DDDD                         clean; every matched capm's top and
+                                                bottom on two nets, 12 dummies
+    DDDD/DABD/DABD/DDDD                         one (a) finding
+    ADDB/DABD/DBAD/BDDA                         (b) at the four corners
+    a 5 nm gap in the tap ring, each side       (c) at every capm
+    no tap at all                               one (c) finding
+    no met3; XCa m=3 for two capms              LayoutCheckError naming the GDS; the SPICE
+    one row of capms, ABBAD                     (b) at the A end only
+
+    mimpair (the sizing's MIM array)            expected
+    as built                                    clean (with every listed cell)
+    core DAABBD/DAABBD                          one (a) finding
+    a 5 nm gap in the tap ring, each side       (c) at every capm
 
 How each figure is measured: check_cell() on the case files, written by the generator
 into pytest's tmp_path; the CLI through a subprocess for its exit status and its lines;
@@ -32,9 +58,12 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import layoutcheck_cases as cases  # noqa: E402
 
+from blocks import build_views  # noqa: E402
+from blocks.primitives import sizing  # noqa: E402
 from tekmatchcell.layoutcheck import (COMMON_CENTROID, INTERDIGITATED,  # noqa: E402
                                       LayoutCheckError, check_cell, is_interdigitated,
                                       placement)
+from tekmatchcell.layoutcheck import check  # noqa: E402
 from tekmatchcell.tech import sky130 as t  # noqa: E402
 
 PITCH_NM = 1000
@@ -175,6 +204,171 @@ def test_cli_error_beats_finding(written):
 @pytest.mark.parametrize("argv", [[], ["only.gds"]])
 def test_cli_without_pairs_exits_2(argv):
     assert run_cli(*argv).returncode == 2
+
+
+# --- every cell that the sizing lists ------------------------------------------------------------
+
+@pytest.mark.parametrize("name", [cell.name for cell in sizing.CELLS])
+def test_listed_cell_is_clean(name, tmp_path):
+    cell = {c.name: c for c in sizing.CELLS}[name]
+    gds_path, spice_path = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"
+    cases.gds.write(build_views.draw(cell), gds_path)
+    cases.spice.write(build_views.netlist(cell), spice_path)
+    assert check_cell(gds_path, spice_path) == (name, [])
+
+
+# --- the resistor array ----------------------------------------------------------------------------
+
+def units_of(written, case: str) -> list:
+    """The case's resistor bodies and MIM units, joined to its SPICE."""
+    gds_path, spice_path = written[case]
+    layout, top = check.read_layout(gds_path)
+    found = check.extract(layout, top, gds_path)
+    subckt = check.read_subckt(spice_path, top.name)
+    return check.join(found.fingers, found.units, subckt, found.labels, spice_path)[1]
+
+
+def body_centres_nm(drawing) -> list[tuple[float, float]]:
+    """Centres of the resistor marker's rects, from the drawing, left to right."""
+    return sorted(((r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2) for r in drawing.on(t.POLY_RES))
+
+
+def test_rpair_is_listed():
+    assert "rpair" in cases.RES_CELLS
+
+
+@pytest.mark.parametrize("case", ["clean_rpair", "clean_south_rpair"])
+def test_rpair_is_clean(written, case):
+    assert check_cell(*written[case]) == ("rpair", [])
+
+
+def test_resistor_body_does_not_join_its_heads(written):
+    units = units_of(written, "clean_rpair")
+    matched = [u for u in units if u.group]
+    assert len(matched) == 8 and len(units) == 10
+    assert all(u.a != u.b for u in matched)
+    assert {u.member for u in matched} == {"Ra1+Ra2+Ra3+Ra4", "Rb1+Rb2+Rb3+Rb4"}
+    assert sum(u.is_dummy for u in units) == 2
+
+
+def test_rpair_in_blocks_is_found(written):
+    _, findings = check_cell(*written["a_blocks_rpair"])
+    assert [f.rule for f in findings] == ["a"]
+    assert findings[0].group == "Ra1,Ra2,Ra3,Ra4,Rb1,Rb2,Rb3,Rb4"
+
+
+def test_rpair_without_dummies_is_found_at_both_ends(written):
+    _, findings = check_cell(*written["b_no_dummy_rpair"])
+    assert [f.rule for f in findings] == ["b", "b"]
+    bodies = body_centres_nm(cases.resarray.draw(cases.copy_of_res(cases.RES_CELLS["rpair"], dummies=0)))
+    assert [(f.x_nm, f.y_nm) for f in findings] == [bodies[0], bodies[-1]]
+
+
+@pytest.mark.parametrize("side", cases.SIDES)
+def test_rpair_ring_with_5nm_gap_is_found_at_every_body(written, side):
+    _, findings = check_cell(*written[f"c_gap_{side}_rpair"])
+    bodies = body_centres_nm(cases.resarray.draw(cases.RES_CELLS["rpair"]))
+    assert [f.rule for f in findings] == ["c"] * len(bodies) == ["c"] * 10
+    assert sorted((f.x_nm, f.y_nm) for f in findings) == bodies
+
+
+def test_rpair_without_tap_is_found_once(written):
+    assert rules(written, "c_no_tap_rpair") == ["c"]
+
+
+def test_resistor_head_on_no_spice_net_is_an_error(written):
+    with pytest.raises(LayoutCheckError) as err:
+        check_cell(*written["e_nokit_head_rpair"])
+    assert written["e_nokit_head_rpair"][1].name in str(err.value)
+    assert "resistor body" in str(err.value) and "na" in str(err.value)
+    assert run_cli(*written["e_nokit_head_rpair"]).returncode == 2
+
+
+# --- the hand-written MIM array --------------------------------------------------------------------
+
+def capm_centres_nm(order) -> list[tuple[float, float]]:
+    boxes = [cases.mim_capm(i, j, len(order)) for i in range(len(order)) for j in range(len(order[0]))]
+    return sorted(((x0 + x1) / 2, (y0 + y1) / 2) for x0, y0, x1, y1 in boxes)
+
+
+def test_mim_array_is_clean(written):
+    assert check_cell(*written["clean_mimcase"]) == ("mimcase", [])
+
+
+def test_mim_plates_do_not_join(written):
+    """A via3 on a capm joins it to met4 only; a via3 off the capms joins met3 to met4."""
+    units = units_of(written, "clean_mimcase")
+    matched = [u for u in units if u.group]
+    assert sorted((u.device, u.a, u.b) for u in matched) == [("Ca", "ca", "bot")] * 2 + [("Cb", "cb", "bot")] * 2
+    assert sum(u.is_dummy for u in units) == 12
+
+
+def test_mim_array_out_of_centroid_is_found(written):
+    _, findings = check_cell(*written["a_column_mimcase"])
+    assert [f.rule for f in findings] == ["a"]
+    assert findings[0].group == "Ca,Cb"
+
+
+def test_mim_array_edge_without_dummies_is_found_at_each_unit(written):
+    _, findings = check_cell(*written["b_corners_mimcase"])
+    assert [f.rule for f in findings] == ["b"] * 4
+    corners = capm_centres_nm(cases.MIM_ORDERS["b_corners_mimcase"])
+    xs, ys = {x for x, _ in corners}, {y for _, y in corners}
+    assert sorted((f.x_nm, f.y_nm) for f in findings) == sorted(
+        (x, y) for x in (min(xs), max(xs)) for y in (min(ys), max(ys)))
+
+
+@pytest.mark.parametrize("side", cases.SIDES)
+def test_mim_ring_with_5nm_gap_is_found_at_every_capm(written, side):
+    _, findings = check_cell(*written[f"c_gap_{side}_mimcase"])
+    centres = capm_centres_nm(cases.MIM_ORDERS["clean_mimcase"])
+    assert [f.rule for f in findings] == ["c"] * 16
+    assert sorted((f.x_nm, f.y_nm) for f in findings) == centres
+
+
+def test_mim_array_without_tap_is_found_once(written):
+    assert rules(written, "c_no_tap_mimcase") == ["c"]
+
+
+def test_mim_array_of_one_row_is_judged_as_a_row():
+    """One row of capms has no inside; its two ends must be dummies, as in any row."""
+    group = ("Ca", "Cb")
+    def unit(key, k):
+        net, name = {"A": ("ca", "Ca"), "B": ("cb", "Cb"), "D": ("bot", "Cdummy")}[key]
+        return check.Unit(check.MIM, net, "bot", k * PITCH_NM, 0, k * PITCH_NM + 500, 500,
+                          device=name, group=group if key != "D" else (), member=name)
+    row = [unit(key, k) for k, key in enumerate("ABBAD")]
+    findings = check.check_array_edge("row", row)
+    assert [(f.rule, f.x_nm) for f in findings] == [("b", 250)]
+    assert check.check_array_edge("row", [unit(key, k) for k, key in enumerate("DABBAD")]) == []
+
+
+@pytest.mark.parametrize("case, file", [("e_no_met3_mimcase", 0), ("e_count_mimcase", 1)])
+def test_mim_bad_input_is_an_error_naming_the_file(written, case, file):
+    with pytest.raises(LayoutCheckError) as err:
+        check_cell(*written[case])
+    assert written[case][file].name in str(err.value)
+    assert run_cli(*written[case]).returncode == 2
+
+
+# --- the sizing's MIM array -------------------------------------------------------------------------
+
+def test_mimpair_is_listed():
+    assert "mimpair" in cases.MIM_CELLS
+
+
+def test_mimpair_out_of_centroid_is_found(written):
+    _, findings = check_cell(*written["a_column_mimpair"])
+    assert [f.rule for f in findings] == ["a"]
+    assert findings[0].group == "Ca,Cb"
+
+
+@pytest.mark.parametrize("side", cases.SIDES)
+def test_mimpair_ring_with_5nm_gap_is_found_at_every_capm(written, side):
+    _, findings = check_cell(*written[f"c_gap_{side}_mimpair"])
+    units = sum(len(row) for row in cases.MIM_CELLS["mimpair"].order)
+    assert [f.rule for f in findings] == ["c"] * units
+    assert len({(f.x_nm, f.y_nm) for f in findings}) == units
 
 
 # --- (a)'s decision on small rows ------------------------------------------------------------------------

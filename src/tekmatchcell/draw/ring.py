@@ -10,7 +10,7 @@ from ..tech import sky130 as t
 from .shapes import Drawing, column
 
 
-def _loop(d: Drawing, layer, x0, y0, x1, y1, width, net=None) -> None:
+def loop(d: Drawing, layer, x0, y0, x1, y1, width, net=None) -> None:
     """Four rectangles that close on themselves: outer box (x0, y0, x1, y1), `width` wide."""
     d.add(layer, x0, y0, x1, y0 + width, net)
     d.add(layer, x0, y1 - width, x1, y1, net)
@@ -41,16 +41,16 @@ def guard_ring(d: Drawing, ring: Ring, kind: str, inner: tuple[int, int, int, in
     if w + 2 * t.NSD_5A < t.NSD_1:
         raise ValueError(f"ring width {w} nm gives an implant under nsd.1 ({t.NSD_1} nm)")
     x0, y0, x1, y1 = inner[0] - w, inner[1] - w, inner[2] + w, inner[3] + w
-    _loop(d, t.TAP, x0, y0, x1, y1, w, ring.net)
+    loop(d, t.TAP, x0, y0, x1, y1, w, ring.net)
     implant = t.PSDM if kind == "nfet" else t.NSDM
-    _loop(d, implant, x0 - t.NSD_5A, y0 - t.NSD_5A, x1 + t.NSD_5A, y1 + t.NSD_5A, w + 2 * t.NSD_5A)
+    loop(d, implant, x0 - t.NSD_5A, y0 - t.NSD_5A, x1 + t.NSD_5A, y1 + t.NSD_5A, w + 2 * t.NSD_5A)
     _cuts_along(d, t.LICON, x0, y0, x1, y1, w, t.LICON_1, t.LICON_2)
     li_in = (w - t.LI_1) // 2
-    _loop(d, t.LI, x0 + li_in, y0 + li_in, x1 - li_in, y1 - li_in, t.LI_1, ring.net)
+    loop(d, t.LI, x0 + li_in, y0 + li_in, x1 - li_in, y1 - li_in, t.LI_1, ring.net)
     _cuts_along(d, t.MCON, x0, y0, x1, y1, w, t.CT_1, t.CT_2)
     m1_w = t.CT_1 + 2 * t.M1_5
     m1_in = (w - m1_w) // 2
-    _loop(d, t.MET1, x0 + m1_in, y0 + m1_in, x1 - m1_in, y1 - m1_in, m1_w, ring.net)
+    loop(d, t.MET1, x0 + m1_in, y0 + m1_in, x1 - m1_in, y1 - m1_in, m1_w, ring.net)
     if kind == "pfet" and fill_well:
         # the well reaches difftap.10 past the n+ tap, and so well past difftap.8 of the
         # p+ diffusion inside the ring

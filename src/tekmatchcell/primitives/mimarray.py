@@ -39,7 +39,7 @@ from ..draw.route import boundary
 from ..draw.shapes import Drawing, Label, Rect, column, snap_down
 from ..tech import sky130 as t
 from ..tech import sky130_mim as m
-from ..units import Length, UnitError, count, positive
+from ..units import Length
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 

@@ -13,9 +13,9 @@ from __future__ import annotations
 from ..describe import Mos, Ring, Side, SwitchDevice
 from ..draw import mos
 from ..draw.mos import Row
-from ..draw.ring import _loop, guard_ring, guard_ring_around
+from ..draw.ring import guard_ring, guard_ring_around, loop
 from ..draw.route import RAIL_NM, RAIL_SPACE_NM, boundary, draw_rails, label_ring, stack_rails, strip_to_rails
-from ..draw.shapes import Drawing, Label
+from ..draw.shapes import Drawing
 from ..tech import sky130 as t
 from . import resarray
 
@@ -90,7 +90,7 @@ def _deep_nwell(d, cell: SwitchDevice, pw_outer) -> tuple[int, int, int, int]:
     if min(dnw[2] - dnw[0], dnw[3] - dnw[1]) < DNWELL_2:
         raise ValueError("the deep n-well is under dnwell.2")
     d.add(DNWELL, *dnw, cell.dnw_ring.net)
-    _loop(d, t.NWELL, *outer, NWELL_5A + NWELL_7, cell.dnw_ring.net)
+    loop(d, t.NWELL, *outer, NWELL_5A + NWELL_7, cell.dnw_ring.net)
     ring_w = cell.dnw_ring.width.nm
     inset = (NWELL_5A + NWELL_7 - ring_w) // 2
     tap_inner = (hole[0] - inset, hole[1] - inset, hole[2] + inset, hole[3] + inset)

@@ -8,4 +8,6 @@ what the product code does instead, and the run that showed it.
 |------|------|----------------------|-----|
 
 No layout rule check case is listed: in the run `.venv/bin/python -m pytest -q
-tests/test_layoutcheck.py` that added the check, all 72 of its tests passed.
+tests/test_layoutcheck.py` that added the check, all 72 of its tests passed; in the run of
+the same command that added resistor bodies and MIM units (rpair, mimcase, mimpair), all
+108 passed.
