@@ -22,7 +22,7 @@ SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER", "vdnw": "POWER"}
 # per kind of cell: the module that draws it, and its SPICE view
 VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair),
          ResArray: (resarray, spice.resarray), SwitchDevice: (switch, spice.switch),
-         CapArray: (mimarray, mimarray.netlist)}
+         CapArray: (mimarray, spice.mimarray)}
 
 
 def draw(cell):

@@ -5,7 +5,8 @@ import pytest
 
 from tekmatchcell.describe import Ring, Side
 from tekmatchcell.primitives import mimarray
-from tekmatchcell.primitives.mimarray import CapArray
+from tekmatchcell.views import spice
+from tekmatchcell.describe import CapArray
 from tekmatchcell.tech import sky130 as t
 from tekmatchcell.tech import sky130_mim as m
 from tekmatchcell.units import UnitError, nm, um
@@ -96,7 +97,7 @@ def test_centroid_order_refuses_an_odd_count(units):
 # SPICE view
 
 def test_the_netlist_puts_each_top_plate_first():
-    lines = mimarray.netlist(mimarray.describe("mp", um(5), um(5), 4, RING)).split("\n")
+    lines = spice.mimarray(mimarray.describe("mp", um(5), um(5), 4, RING)).split("\n")
     assert ".subckt mp ca cb bot vss" in lines
     assert "* match: Ca Cb" in lines
     assert "XCa ca bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4" in lines
@@ -107,7 +108,7 @@ def test_the_netlist_puts_each_top_plate_first():
 
 
 def test_the_netlist_keeps_every_digit_of_the_unit_size():
-    text = mimarray.netlist(mimarray.describe("mp", nm(4005), um(6.5), 2, RING))
+    text = spice.mimarray(mimarray.describe("mp", nm(4005), um(6.5), 2, RING))
     assert "XCa ca bot sky130_fd_pr__cap_mim_m3_1 w=4.005 l=6.5 m=2" in text
 
 

@@ -13,6 +13,8 @@ from .tech import sky130_mim as m
 from .units import Length, UnitError, count, positive
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+RES_MODEL = "sky130_fd_pr__res_xhigh_po"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
 class Side(Enum):

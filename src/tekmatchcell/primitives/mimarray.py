@@ -41,7 +41,6 @@ from ..tech import sky130 as t
 from ..tech import sky130_mim as m
 from ..units import Length
 
-MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # Every met4 gap is the spacing to met4 wider than 3 um: each unit's top-plate met4 is
 # wider than that (m4.5a, m4.5b), and so is every shape beside it.
@@ -280,26 +279,3 @@ def _inside(r: Rect, c: Rect) -> bool:
 
 
 # --- SPICE view ----------------------------------------------------------------------------
-
-def _um(length_nm: int) -> str:
-    """Whole nanometres as micrometres, every digit kept."""
-    return f"{length_nm // 1000}.{length_nm % 1000:03d}".rstrip("0").rstrip(".")
-
-
-def netlist(cell: CapArray) -> str:
-    """The cell's subcircuit: Ca and Cb, top plate first, `m` units each of w by l. The
-    dummies' top plates are tied to the bottom plate, so each dummy is shorted."""
-    size = f"w={_um(cell.unit_w.nm)} l={_um(cell.unit_l.nm)}"
-    lines = [
-        f"* {cell.name}: two matched {MODEL} capacitors of {cell.units_per_cap} units each, "
-        f"array {'/'.join(cell.order)},",
-        f"* {cell.dummies} dummy units with their top plates on {cell.bottom}; "
-        "written by tekmatchcell.primitives.mimarray",
-        f".subckt {cell.name} {' '.join(cell.ports)}",
-        "* match: Ca Cb",
-        f"XCa {cell.top_a} {cell.bottom} {MODEL} {size} m={cell.units_per_cap}",
-        f"XCb {cell.top_b} {cell.bottom} {MODEL} {size} m={cell.units_per_cap}",
-        f"XCdummy {cell.bottom} {cell.bottom} {MODEL} {size} m={cell.dummies}",
-        ".ends",
-    ]
-    return "\n".join(lines) + "\n"

@@ -17,6 +17,7 @@ from ..draw.ring import guard_ring, guard_ring_around, loop
 from ..draw.route import RAIL_NM, RAIL_SPACE_NM, boundary, draw_rails, label_ring, stack_rails, strip_to_rails
 from ..draw.shapes import Drawing
 from ..tech import sky130 as t
+from ..units import nm
 from . import resarray
 
 DNWELL = (64, 18)
@@ -29,7 +30,6 @@ RESISTOR_GAP_NM = 1500       # from the n-well ring to the resistors' urpm
 
 def describe(name: str, device: Mos, fingers: int, r_gate: tuple, r_body: tuple, dummies: int = 1,
              pin_side: Side = Side.NORTH, ring_width=None, clearance=None) -> SwitchDevice:
-    from ..units import nm
     width, gap = ring_width or nm(290), clearance or nm(300)
     return SwitchDevice(name=name, device=device, fingers=fingers, dummies=dummies,
                         body_ring=Ring(width, gap, "pw"), dnw_ring=Ring(width, gap, "vdnw"),

@@ -6,7 +6,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..describe import DiffPair, Mirror, Mos, ResArray, SwitchDevice
+from ..describe import MIM_MODEL, RES_MODEL, CapArray, DiffPair, Mirror, Mos, ResArray, SwitchDevice
+from ..primitives.resarray import chain, units_of
 
 
 def _um(length_nm: int) -> str:
@@ -51,9 +52,8 @@ def diffpair(cell: DiffPair) -> str:
 
 
 def resarray(cell: ResArray) -> str:
-    from ..primitives.resarray import chain, units_of
     w, l, body = _um(cell.w.nm), _um(cell.l.nm), cell.supply_net
-    model = "sky130_fd_pr__res_xhigh_po"
+    model = RES_MODEL
     lines = [
         f"* {cell.name}: res_xhigh_po resistors A ({cell.units_a} units) and B ({cell.units_b} units) in series,",
         f"* row order {''.join(cell.order)}, {cell.dummies} dummy unit(s) at each end; written by tekmatchcell.views.spice",
@@ -73,7 +73,7 @@ def resarray(cell: ResArray) -> str:
 
 
 def switch(cell: SwitchDevice) -> str:
-    res = "sky130_fd_pr__res_xhigh_po"
+    res = RES_MODEL
     body, vss = cell.body_node, cell.outer_ring.net
     lines = [
         f"* {cell.name}: nfet RF switch device, {cell.fingers} fingers in a deep n-well isolated p-well,",
@@ -84,6 +84,25 @@ def switch(cell: SwitchDevice) -> str:
         _device("dummy", cell.s, body, cell.s, body, cell.device, 2 * cell.dummies),
         f"XRgate {cell.gate_node} {cell.g} {vss} {res} w={_um(cell.r_gate_w.nm)} l={_um(cell.r_gate_l.nm)}",
         f"XRbody {body} {cell.b} {vss} {res} w={_um(cell.r_body_w.nm)} l={_um(cell.r_body_l.nm)}",
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mimarray(cell: CapArray) -> str:
+    """The cell's subcircuit: Ca and Cb, top plate first, `m` units each of w by l. The
+    dummies' top plates are tied to the bottom plate, so each dummy is shorted."""
+    size = f"w={_um(cell.unit_w.nm)} l={_um(cell.unit_l.nm)}"
+    lines = [
+        f"* {cell.name}: two matched {MIM_MODEL} capacitors of {cell.units_per_cap} units each, "
+        f"array {'/'.join(cell.order)},",
+        f"* {cell.dummies} dummy units with their top plates on {cell.bottom}; "
+        "written by tekmatchcell.views.spice",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+        "* match: Ca Cb",
+        f"XCa {cell.top_a} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
+        f"XCb {cell.top_b} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
+        f"XCdummy {cell.bottom} {cell.bottom} {MIM_MODEL} {size} m={cell.dummies}",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
