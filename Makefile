@@ -1,6 +1,7 @@
 # tekmatchcell: build every view of every cell, and test.
 #   make        the GDS, SPICE and LEF views of every cell (build/gds, build/spice, build/lef)
 #   make check-layout  the layout rule check of every GDS view against its SPICE view
+#   make crossings-primitives  each primitive bench at the supply crossings (not in CI)
 #   make test   the views, pytest, the layout rule check, then `signoff run` on every
 #               configuration, whole; prints signoff/pending. Only a last line
 #               SIGNOFF PASS is signed off.
@@ -10,7 +11,7 @@ PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views gds spice lef test pytest check-layout signoff pending avt clean
+.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives avt clean
 
 all: views
 
@@ -29,7 +30,7 @@ pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
 
 # The layout rule check (src/tekmatchcell/layoutcheck) of each build/gds/CELL.gds with its
-# build/spice/CELL.spice: matched order, row-end dummies, closed tap rings. The GDS list is
+# build/spice/CELL.spice: matched order, row-end dummies, closed tap rings, ring type and net. The GDS list is
 # taken when the recipe runs, after `views`; with no GDS at all the check fails.
 check-layout: views
 	$(PY) -m tekmatchcell.layoutcheck $(foreach gds,$(wildcard build/gds/*.gds),$(gds) build/spice/$(basename $(notdir $(gds))).spice)
@@ -49,6 +50,20 @@ pending:
 test: views pytest check-layout
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Each primitive bench once at each supply crossing, on the extracted netlists; not in CI.
+CROSSINGS          := slow_cold_low:-40 fast_hot_low:125 slow_mos_fast_rc:27 fast_mos_slow_rc:27
+PRIMITIVE_BENCHES  := mirror diffpair resarray mimarray switchdev match
+
+crossings-primitives: views
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	  for bench in $(PRIMITIVE_BENCHES); do \
+	    echo "== $$bench at $$corner, $$temp C"; \
+	    signoff sim signoff/crossings/primitives.toml $$bench --corner $$corner --at temp=$$temp \
+	      --out build/crossings/primitives/$${corner}_$$bench || exit 1; \
+	  done; \
+	done
 
 # The mismatch constants that the mirror sizing uses (48 fixed-seed samples; about a minute).
 avt:

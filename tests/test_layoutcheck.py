@@ -1,50 +1,4 @@
-"""The layout rule check finds each broken rule, passes the signed-off cells, refuses bad input.
-
-    case (tests/cases/layoutcheck_cases.py)    expected
-    both signed-off mirrors                     clean, exit status 0
-    each flipped south, or with two dummies     clean
-    order DDOOOOOO, OOOOOODD (nmirror3), DDOO   one (a) finding each, exit status 1
-    order DODO (pmirror1, interdigitated)       clean
-    dummies=0                                   (b) at both row ends
-    a 5 nm gap in the tap ring, each side       (c) at every gate
-    no tap at all                               one (c) finding
-    missing, empty, garbled or random-byte      LayoutCheckError naming the file, exit 2
-    GDS; two top cells; no gate; SPICE
-    missing, empty, without `* match:`, of
-    another subckt, or with a net (nokit)
-    that no finger carries
-    every cell that the sizing lists            clean (drawn and netlisted as the build does)
-
-    rpair (resistor array)                      expected
-    as built; flipped south                     clean
-    order AAAABBBB                              one (a) finding
-    dummies=0, no Xrdummy line                  (b) at the first and the last body
-    a 5 nm gap in the tap ring, each side       (c) at every body
-    no tap at all                               one (c) finding
-    XRa1's net na renamed nokit in the SPICE    LayoutCheckError naming the SPICE, exit 2
-    every matched body                          its two heads on two nets (the body does
-                                                not conduct)
-
-    mimcase (hand-written 4 x 4 MIM array)      expected
-    DDDD/DABD/DBAD/DDDD                         clean; every matched capm's top and
-                                                bottom on two nets, 12 dummies
-    DDDD/DABD/DABD/DDDD                         one (a) finding
-    ADDB/DABD/DBAD/BDDA                         (b) at the four corners
-    a 5 nm gap in the tap ring, each side       (c) at every capm
-    no tap at all                               one (c) finding
-    no met3; XCa m=3 for two capms              LayoutCheckError naming the GDS; the SPICE
-    one row of capms, ABBAD                     (b) at the A end only
-
-    mimpair (the sizing's MIM array)            expected
-    as built                                    clean (with every listed cell)
-    core DAABBD/DAABBD                          one (a) finding
-    a 5 nm gap in the tap ring, each side       (c) at every capm
-
-How each figure is measured: check_cell() on the case files, written by the generator
-into pytest's tmp_path; the CLI through a subprocess for its exit status and its lines;
-placement() on small hand-written rows (x in nm at a 1000 nm pitch, y the row's index
-times 1000 nm) for the decision of rule (a).
-"""
+"""Tests of the layout rule check."""
 from __future__ import annotations
 
 import subprocess
@@ -61,8 +15,7 @@ import layoutcheck_cases as cases  # noqa: E402
 from blocks import build_views  # noqa: E402
 from blocks.primitives import sizing  # noqa: E402
 from tekmatchcell.layoutcheck import (COMMON_CENTROID, INTERDIGITATED,  # noqa: E402
-                                      LayoutCheckError, check_cell, is_interdigitated,
-                                      placement)
+                                      LayoutCheckError, check_cell, placement)
 from tekmatchcell.layoutcheck import check  # noqa: E402
 from tekmatchcell.tech import sky130 as t  # noqa: E402
 
@@ -82,6 +35,15 @@ def rules(written, case: str) -> list[str]:
 def run_cli(*paths: Path) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", "tekmatchcell.layoutcheck", *map(str, paths)],
                           capture_output=True, text=True, cwd=ROOT)
+
+
+def ring_centre_nm(drawing) -> tuple[float, float]:
+    """Centre of the box inside the ring's four tap rects, from the drawing."""
+    across = [r for r in drawing.on(t.TAP) if r.width > r.height]
+    along = [r for r in drawing.on(t.TAP) if r.height > r.width]
+    x0, x1 = min(r.x1 for r in along), max(r.x0 for r in along)
+    y0, y1 = min(r.y1 for r in across), max(r.y0 for r in across)
+    return (x0 + x1) / 2, (y0 + y1) / 2
 
 
 def gate_centres_nm(drawing) -> list[tuple[float, float]]:
@@ -125,8 +87,16 @@ def test_order_neither_centroid_nor_interdigitated_is_found(written, case):
     assert findings[0].group == "diode,out"
 
 
-def test_interdigitated_order_passes(written):
-    assert rules(written, "ab_pmirror1") == []
+def test_interdigitated_order_with_centroids_apart_is_found(written):
+    """pmirror1 as DODO: the runs cycle, but the diode's centroid lies a pair (two fingers)
+    from the output's, so the group is not matched."""
+    _, findings = check_cell(*written["a_dodo_pmirror1"])
+    assert [f.rule for f in findings] == ["a"]
+    gates = [x for x, _ in gate_centres_nm(cases.mirror.draw(cases.copy_of(
+        cases.CELLS["pmirror1"], order=("D", "O", "D", "O"))))][1:-1]
+    pitch = gates[1] - gates[0]
+    assert f"the centroid of diode lies {-pitch:+.1f} nm in x" in findings[0].what
+    assert findings[0].x_nm == sum(gates) / len(gates)
 
 
 # --- (b) row ends -----------------------------------------------------------------------------
@@ -284,7 +254,7 @@ def test_resistor_head_on_no_spice_net_is_an_error(written):
     assert run_cli(*written["e_nokit_head_rpair"]).returncode == 2
 
 
-# --- the hand-written MIM array --------------------------------------------------------------------
+# --- the directly drawn MIM array --------------------------------------------------------------------
 
 def capm_centres_nm(order) -> list[tuple[float, float]]:
     boxes = [cases.mim_capm(i, j, len(order)) for i in range(len(order)) for j in range(len(order[0]))]
@@ -384,9 +354,17 @@ def test_common_centroid(text):
     assert placement(rows_of(text)) == COMMON_CENTROID
 
 
+@pytest.mark.parametrize("texts", [("ABA",), ("ABABA",), ("BABAB",), ("AABBAA",), ("ABAB", "BABA")])
+def test_interdigitated(texts):
+    """Runs that cycle and centroids that coincide; ABABA is ABAB with one A more."""
+    assert placement(rows_of(*texts)) == INTERDIGITATED
+
+
 @pytest.mark.parametrize("text", ["ABAB", "BABA", "AABBAABB", "ABCABC", "ABCAB"])
-def test_interdigitated(text):
-    assert placement(rows_of(text)) == INTERDIGITATED
+def test_runs_that_cycle_with_centroids_apart_are_neither(text):
+    """ABAB reads as interdigitated, but A's centroid lies one run west of B's."""
+    assert check.runs_cycle(rows_of(text))
+    assert placement(rows_of(text)) is None
 
 
 @pytest.mark.parametrize("text", ["AABB", "BBAA", "DOOO", "OOOD", "AABBBAAB", "ABBB", "ABCAC"])
@@ -394,19 +372,16 @@ def test_neither(text):
     assert placement(rows_of(text)) is None
 
 
-@pytest.mark.parametrize("text", ["ABA", "AABBAA"])
-def test_symmetric_runs_are_interdigitated_too(text):
-    """placement() names these common-centroid first; they read as interdigitated as well."""
-    assert placement(rows_of(text)) == COMMON_CENTROID
-    assert is_interdigitated(rows_of(text))
-
-
 def test_two_rows_cross_coupled_is_common_centroid():
     assert placement(rows_of("AB", "BA")) == COMMON_CENTROID
 
 
-def test_two_rows_alike_are_interdigitated_not_centroid():
-    assert placement(rows_of("ABAB", "ABAB")) == INTERDIGITATED
+@pytest.mark.parametrize("texts", [("ABAB", "ABAB"), ("ABAB", "ABABA"), ("ABABA", "ABABA", "BAB", "BAB")])
+def test_rows_that_each_cycle_with_centroids_apart_are_neither(texts):
+    """Two alike rows (A west in both); one A more in the second row; A's mostly in the
+    first rows."""
+    assert check.runs_cycle(rows_of(*texts))
+    assert placement(rows_of(*texts)) is None
 
 
 def test_centroid_tolerance_is_5_nm():
@@ -415,3 +390,201 @@ def test_centroid_tolerance_is_5_nm():
         return [[("A", 0, 0), ("B", 1000, 0), ("B", 2000, 0), ("A", 3000 + s_nm, 0)]]
     assert placement(abba(20)) == COMMON_CENTROID   # 5 nm off
     assert placement(abba(25)) is None              # 6.25 nm off
+
+
+@pytest.mark.parametrize("moved", ["last A east", "first A west"])
+def test_interdigitated_centroid_tolerance_along_the_row_is_5_nm(moved):
+    """ABABA with its last A moved east (or its first A west) by s: B's centroid lies s/5
+    off the group's, A's 2s/15."""
+    def ababa(s_nm):
+        row = rows_of("ABABA")[0]
+        if moved == "last A east":
+            row[-1] = ("A", row[-1][1] + s_nm, 0)
+        else:
+            row[0] = ("A", row[0][1] - s_nm, 0)
+        return [row]
+    assert placement(ababa(25)) == INTERDIGITATED     # 5 nm off
+    assert placement(ababa(30)) is None               # 6 nm off
+
+
+@pytest.mark.parametrize("name, sign", [("A", 1), ("A", -1), ("B", 1), ("B", -1)])
+def test_interdigitated_centroid_tolerance_across_the_rows_is_5_nm(name, sign):
+    """ABAB over BABA with one unit of `name` moved north or south by s: its device's
+    centroid lies s/8 off the group's."""
+    def checker(s_nm):
+        rows = rows_of("ABAB", "BABA")
+        k = next(i for i, unit in enumerate(rows[0]) if unit[0] == name)
+        rows[0][k] = (name, rows[0][k][1], rows[0][k][2] + sign * s_nm)
+        return rows
+    assert placement(checker(40)) == INTERDIGITATED   # 5 nm off
+    assert placement(checker(48)) is None             # 6 nm off
+
+
+def test_worst_offset_names_the_device_furthest_off():
+    assert check.worst_offset(rows_of("ABAB")) == ("A", -500.0, 0.0)
+    assert check.worst_offset(rows_of("BABA")) == ("A", 500.0, 0.0)   # a tie: the first name
+    # ABAB over ABABA: B's centroid (2000, 500) against the group's (16000/9, 5000/9) nm
+    name, dx, dy = check.worst_offset(rows_of("ABAB", "ABABA"))
+    assert (name, dx, dy) == ("B", pytest.approx(2000 - 16000 / 9), pytest.approx(500 - 5000 / 9))
+
+
+# --- (a) on interdigitated MIM arrays (directly drawn) -------------------------------------------------
+
+def test_interdigitated_mim_array_is_clean(written):
+    """ABAB over BABA: the runs cycle in each row and the centroids coincide."""
+    assert check_cell(*written["clean_checker_mimcase"]) == ("mimcase", [])
+
+
+@pytest.mark.parametrize("case, offset", [
+    ("a_rows_mimcase", "the centroid of Ca lies -3000.0 nm in x and +0.0 nm in y"),
+    ("a_upper_mimcase", "the centroid of Ca lies +0.0 nm in x and +750.0 nm in y"),
+    ("a_extra_mimcase", "the centroid of Cb lies +1333.3 nm in x and +333.3 nm in y"),
+])
+def test_mim_rows_that_cycle_with_centroids_apart_are_found(written, case, offset):
+    """Each core row reads ABAB (or BAB, ABABA), but: A west of B in both rows (half a
+    6 um pitch); three A of four in the north row; ABAB over ABABA."""
+    _, findings = check_cell(*written[case])
+    assert [f.rule for f in findings] == ["a"]
+    assert findings[0].group == "Ca,Cb"
+    assert offset in findings[0].what
+
+
+# --- (d) the ring's tap type and net ------------------------------------------------------------------
+
+def mim_ring_centre_nm() -> tuple[float, float]:
+    x0, y0, x1, y1 = cases.mim_ring_inner([cases.mim_sheet(cases.MIM_ORDERS["clean_mimcase"])])
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
+def ring_centre_of(case: str) -> tuple[float, float]:
+    """The ring's centre in the case's cell, from its drawing."""
+    if case.endswith("_mimcase"):
+        return mim_ring_centre_nm()
+    if case.endswith("_rpair"):
+        return ring_centre_nm(cases.resarray.draw(cases.RES_CELLS["rpair"]))
+    return ring_centre_nm(cases.mirror.draw(cases.CELLS[case.rsplit("_", 1)[1]]))
+
+
+# case: (the ring's tap, the tap that its devices need)
+WRONG_TAP = {"d_ntap_nmirror3": ("n+", "p+"), "d_ptap_pmirror1": ("p+", "n+"),
+             "d_ntap_rpair": ("n+", "p+"), "d_ntap_mimcase": ("n+", "p+"),
+             "d_ptap_nwell_mimcase": ("p+", "n+"), "d_implant_short_nmirror3": ("mixed", "p+")}
+
+
+@pytest.mark.parametrize("case", sorted(WRONG_TAP))
+def test_ring_of_the_wrong_tap_type_is_found_once(written, case):
+    """n+ round nfets, resistors or capms off n-well; p+ round pfets or capms on n-well;
+    a ring whose psdm starts 5 nm above the tap's lower edge."""
+    _, findings = check_cell(*written[case])
+    assert [f.rule for f in findings] == ["d"]
+    have, want = WRONG_TAP[case]
+    assert findings[0].what.startswith(f"ring tap is {check.TAP_TEXT[have]}; ")
+    assert findings[0].what.endswith(f" need {check.TAP_TEXT[want]}")
+    assert (findings[0].x_nm, findings[0].y_nm) == ring_centre_of(case)
+
+
+@pytest.mark.parametrize("case", ["clean_implant_flush_nmirror3", "clean_nwell_mimcase"])
+def test_ring_of_the_right_tap_type_is_clean(written, case):
+    """psdm flush with the tap's lower edge; n+ round capms on n-well."""
+    assert check_cell(*written[case])[1] == []
+
+
+# case: (the ring's net as the finding gives it, the body net of its devices)
+WRONG_NET = {"d_body_nmirror3": ("vss", "vsub"), "d_body_pmirror1": ("vdd", "vbody"),
+             "d_substrate_rpair": ("vss", "vsub"), "d_ring_port_mimpair": ("vss", "vsub"),
+             "d_ring_bot_mimcase": ("bot", "vss"),
+             "d_ring_unlabelled_mimcase": ("(no label, and no device terminal on it)", "vss"),
+             "d_body_vss_nswitch": ("(the SPICE net pw)", "vss")}
+
+
+@pytest.mark.parametrize("case", sorted(WRONG_NET))
+def test_ring_off_the_body_net_is_found_once(written, case):
+    """The SPICE's bodies (bulk, resistor substrate, free ring port) moved to another net;
+    the ring labelled bot or not labelled; the switch's fingers put on vss, which is the
+    net of the outer ring but not of the p-well ring that holds them."""
+    _, findings = check_cell(*written[case])
+    assert [f.rule for f in findings] == ["d"]
+    have, want = WRONG_NET[case]
+    assert findings[0].what.startswith("ring tap is on net ")
+    assert f"{have}, not on {want}, the body net of " in findings[0].what
+
+
+def test_switch_is_listed():
+    assert "nswitch" in cases.SWITCH_CELLS
+
+
+def test_switch_fingers_are_judged_by_their_innermost_ring(written):
+    """nswitch has three rings: the p-well's p+ (pw), the deep n-well's n+ (vdnw), the
+    substrate's p+ (vss). The finding of d_body_vss_nswitch is at the p-well ring."""
+    gds_path, spice_path = written["d_body_vss_nswitch"]
+    layout, top = check.read_layout(gds_path)
+    found = check.extract(layout, top, gds_path)
+    subckt = check.read_subckt(spice_path, top.name)
+    _, _, nets = check.join(found.fingers, found.units, subckt, found.labels, spice_path)
+    rings = sorted(found.rings, key=lambda r: r.hole.area())
+    assert [(r.kind, nets.get(r.net, r.net)) for r in rings] == [("p+", "pw"), ("n+", "vdnw"), ("p+", "vss")]
+    (finding,) = check_cell(gds_path, spice_path)[1]
+    assert (finding.x_nm, finding.y_nm) == (rings[0].x_nm, rings[0].y_nm)
+
+
+def test_mim_ring_net_needs_one_port_that_no_device_names(written):
+    gds_path, spice_path = written["e_no_ring_net_mimcase"]
+    with pytest.raises(LayoutCheckError) as err:
+        check_cell(gds_path, spice_path)
+    assert spice_path.name in str(err.value) and "ring net" in str(err.value)
+    assert run_cli(gds_path, spice_path).returncode == 2
+
+
+def test_cli_prints_rule_d(written):
+    result = run_cli(*written["d_ntap_nmirror3"])
+    assert result.returncode == 1
+    (line,) = result.stdout.splitlines()
+    assert line.startswith("nmirror3: (d) group diode,out: ring tap is n+ ")
+
+
+# --- listed misses (tests/cases/MISSES.md) ----------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="MOS nf is not compared with the SPICE: Xout nf=10 for its 12 "
+                   "fingers passes clean")
+def test_mos_finger_count_is_compared_with_nf(written):
+    with pytest.raises(LayoutCheckError):
+        check_cell(*written["e_nf_nmirror3"])
+
+
+def test_notched_capm_lies_inside_the_ring_hole(written):
+    """The case of the next test: the L-shaped capm is inside the hole, its box is not."""
+    layout, top = check.read_layout(written["clean_notch_mimcase"][0])
+    capms = check.db.Region(top.begin_shapes_rec(layout.layer(*check.DRAWN["capm"]))).merged()
+    holes = check.db.Region(top.begin_shapes_rec(layout.layer(*check.DRAWN["tap"]))).merged().holes()
+    (notched,) = [p for p in capms.each() if p.num_points_hull() == 6]
+    assert (check.db.Region(notched) - holes).is_empty()
+    assert not (check.db.Region(notched.bbox()) - holes).is_empty()
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="ring enclosure is judged on each device's bounding box: the "
+                   "notched capm gets a (c) finding")
+def test_ring_enclosure_is_judged_on_the_shape(written):
+    assert check_cell(*written["clean_notch_mimcase"]) == ("mimcase", [])
+
+
+@pytest.mark.xfail(strict=True, raises=LayoutCheckError,
+                   reason="unlabelled internal nets are joined by inference: a_1 and b_1 of "
+                   "two parallel resistors can't be told apart, an error")
+def test_symmetric_internal_nets_are_joined(written):
+    assert check_cell(*written["clean_parallel_rpair"]) == ("rparallel", [])
+
+
+def test_two_arrays_case_has_two_met3_sheets(written):
+    """The case of the next test: two arrays, each on its own bottom plate."""
+    layout, top = check.read_layout(written["b_two_arrays_mimcase"][0])
+    sheets = check.db.Region(top.begin_shapes_rec(layout.layer(*check.DRAWN["met3"]))).merged()
+    assert sheets.count() == 2
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="all capm of a cell are read as one array: the second array's west "
+                   "edge lies inside the whole's and passes")
+def test_each_mim_array_has_its_own_edge(written):
+    assert rules(written, "b_two_arrays_mimcase") == ["b", "b"]

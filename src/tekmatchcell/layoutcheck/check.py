@@ -1,76 +1,4 @@
-"""The project's layout rule check: matched order, row-end dummies and closed tap rings.
-
-What it reports, per cell:
-
-    rule  finding                                                   place in the report
-    (a)   a matched group whose order is neither common-centroid   the group's centroid
-          nor interdigitated
-    (b)   a row end that is not a dummy, in a row that holds a     the end device's centre
-          device of a matched group; in a 2-D MIM array, a unit
-          on the array's outer boundary that is not a dummy
-    (c)   a device that no closed tap ring encloses (a gate, a     the device; with no tap
-          resistor body, a MIM top plate)                          at all, one finding at
-                                                                   the centre of the devices
-
-    error (exit status 2): a missing, empty or garbled GDS; no top cell or more than one;
-    no device at all (no gate, no resistor body, no capm); a gate under neither or both
-    implants; a resistor body without two contact heads; a capm with no met3 under it; a
-    SPICE file that is missing, or has no .subckt of the top cell's name, or no `* match:`
-    line; a device of the GDS that joins no SPICE device, or can't be told apart from
-    another; a resistor or capacitor line whose unit count (m, 1 if not given) is not the
-    number of GDS units that join it; a matched device name that nothing joins.
-
-What it reads: the GDS alone, with klayout.db (never the library's descriptions or
-drawings), and the cell's SPICE subcircuit, whose `* match: NAME NAME ...` comment lines
-name the matched groups (instance names without the leading X).
-
-The devices it finds:
-
-    device       shape                                  terminal nets
-    MOS finger   gate = diff AND poly, under nsdm       gate, source, drain (one MOS3
-                 (nfet) or psdm (pfet)                  device a gate, never combined)
-    poly         body = poly AND the poly resistor      the nets of the two heads: the
-    resistor     marker (66/13), one polygon a unit     conducting poly touching the body
-    MIM unit     one capm (89/44) polygon               top = the capm's net; bottom = the
-                                                        net of the met3 under it
-
-How each finding is measured:
-- Nets. klayout.db.LayoutToNetlist joins sd, tap, conducting poly, li, met1 .. met4 and
-  capm through licon, mcon, via, via2 and via3; the text labels on li and met1 .. met4 name
-  the nets. Conducting poly is poly NOT 66/13, so a resistor body never joins its two heads.
-  capm and met3 are separate conductors: a via3 on a capm joins the capm to met4 only, a
-  via3 off every capm joins met3 to met4. A resistor's head net and a capm's two nets are
-  probed (LayoutToNetlist.probe_net) at a point inside the head, and inside the capm on
-  capm and on met3.
-- Join. A finger belongs to the SPICE MOS of its kind whose gate net is the finger's and
-  whose {source, drain} nets are the finger's, in either order. A resistor body belongs
-  to the SPICE poly resistor whose {r0, r1} nets are its two head nets, in either order;
-  a capm to the SPICE MIM capacitor whose top net is the capm's and whose bottom net is the
-  met3's. A net with no label is matched to a SPICE net that is no port of the subckt and
-  no label of the GDS: such a net is taken as known once one SPICE device alone fits the
-  unit that carries it, and the search runs until nothing more is learned (so a series
-  chain r0 -> a_1 -> a_2 -> r1 is followed from its labelled ends).
-- Matched devices. A MOS or MIM device of a `* match:` line is one device of its group.
-  Resistor units of one `* match:` line that share a net that is not a port (in series)
-  or both their nets (in parallel) are one resistor of the group.
-- Rows. Fingers whose gates share one y span and one connected diffusion form a row;
-  resistor bodies that share one y span form a row; capms that share one centre y form a
-  row of the MIM array, and those that share one centre x a column. Each row is ordered
-  by x.
-- (a) Common-centroid: the mean centre of each device of the group (over all its units,
-  all rows) lies within CENTROID_TOLERANCE_NM of the group's mean centre, in x and in y.
-  Interdigitated: in every row the group's units read as runs of one length that cycle
-  through all of the group's devices in one fixed order and come round at least once more
-  (ABAB, AABBAABB, ABA; not AABB).
-- (b) A dummy is a unit of no matched group whose two nets (source and drain, the two
-  heads, top and bottom) are the same. The first and the last unit of each row that holds
-  a matched unit must be dummies. A MIM array of two or more rows and two or more columns
-  that holds a matched unit must have a dummy in every unit of its first and last row and
-  its first and last column; an array of one row or one column is a row.
-- (c) The tap layer, merged; its holes (klayout.db.Region.holes) must together contain
-  every gate, every resistor body and every capm (each as its bounding box). A ring with a
-  gap of one grid step has no hole, so every device is found.
-"""
+"""Layout rule check of matched cells."""
 from __future__ import annotations
 
 import re
@@ -105,9 +33,17 @@ CENTROID_TOLERANCE_NM = 5   # rule (a): device centroid to group centroid, in x 
 COMMON_CENTROID = "common-centroid"
 INTERDIGITATED = "interdigitated"
 
+# rule (d): the kinds of ring tap, by the implant over the whole tap
+P_TAP = "p+"
+N_TAP = "n+"
+MIXED_TAP = "mixed"
+TAP_TEXT = {P_TAP: "p+ (all under psdm)", N_TAP: "n+ (all under nsdm)",
+            MIXED_TAP: "neither all p+ nor all n+"}
+
 RES = "res"     # kind of a poly resistor body
 MIM = "mim"     # kind of a MIM capacitor unit
 NOUN = {"nfet": "gate", "pfet": "gate", RES: "body", MIM: "capm"}   # what a unit is called
+UNITS = {"nfet": "nfet gates", "pfet": "pfet gates", RES: "resistor bodies", MIM: "capms"}
 
 
 class LayoutCheckError(Exception):
@@ -218,7 +154,7 @@ class Unit(_Placed):
 @dataclass(frozen=True)
 class Finding:
     cell: str
-    rule: str            # "a", "b" or "c"
+    rule: str            # "a", "b", "c" or "d"
     group: str           # the group's device names joined by commas, or "none"
     what: str
     x_nm: float
@@ -320,11 +256,23 @@ def _device(line: str, path: Path) -> SpiceDevice:
 
 # --- extraction --------------------------------------------------------------------------
 
+@dataclass(frozen=True, eq=False)
+class TapRing:
+    """One hole of a merged tap polygon: the hole, the implant over the tap, the tap's net."""
+    hole: db.Polygon         # in database units
+    kind: str                # P_TAP, N_TAP or MIXED_TAP
+    net: str
+    x_nm: float              # centre of the hole's bounding box
+    y_nm: float
+
+
 @dataclass(frozen=True)
 class Extraction:
     fingers: list[Finger]
     units: list[Unit]              # resistor bodies and MIM units
     labels: frozenset[str]         # every net name that a label of the GDS gives
+    rings: list[TapRing]
+    nwell: db.Region               # in database units
 
 
 def extract(layout: db.Layout, top: db.Cell, path: Path) -> Extraction:
@@ -357,7 +305,40 @@ def extract(layout: db.Layout, top: db.Cell, path: Path) -> Extraction:
     units = (_resistor_bodies(l2n, layer, layout.dbu, path)
              + _mim_units(l2n, layer, layout.dbu, path))
     labels = frozenset(n.expanded_name() for n in circuit.each_net() if n.name)
-    return Extraction(fingers, units, labels)
+    return Extraction(fingers, units, labels, _tap_rings(l2n, layout, top, layer["tap"], path),
+                      _flat(layout, top, "nwell"))
+
+
+def _flat(layout: db.Layout, top: db.Cell, name: str) -> db.Region:
+    return db.Region(top.begin_shapes_rec(layout.layer(*DRAWN[name]))).merged()
+
+
+def _tap_rings(l2n: db.LayoutToNetlist, layout: db.Layout, top: db.Cell, tap_layer: db.Region,
+               path: Path) -> list[TapRing]:
+    """Each hole of each merged tap polygon, with the kind of tap and the tap's net."""
+    psdm, nsdm = _flat(layout, top, "psdm"), _flat(layout, top, "nsdm")
+    nm = layout.dbu * 1000
+    rings = []
+    for polygon in _flat(layout, top, "tap").each():
+        if not polygon.holes():
+            continue
+        tap = db.Region(polygon)
+        if (tap - psdm).is_empty() and (tap & nsdm).is_empty():
+            kind = P_TAP
+        elif (tap - nsdm).is_empty() and (tap & psdm).is_empty():
+            kind = N_TAP
+        else:
+            kind = MIXED_TAP
+        net = _probe(l2n, tap_layer, _inner_point(polygon))
+        if net is None:
+            raise LayoutCheckError(f"{path}: the tap ring at {_where(polygon.bbox(), layout.dbu)} "
+                                   "can't be probed for its net")
+        for n in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(n)))
+            box = hole.bbox()
+            rings.append(TapRing(hole, kind, net, (box.left + box.right) / 2 * nm,
+                                 (box.bottom + box.top) / 2 * nm))
+    return rings
 
 
 def _gates_have_one_implant(gate: db.Region, gates: dict, dbu: float, path: Path) -> None:
@@ -527,9 +508,10 @@ def _where_piece(piece) -> str:
 
 
 def join(fingers: list[Finger], units: list[Unit], subckt: Subckt, labels: frozenset[str],
-         spice: Path) -> tuple[list[Finger], list[Unit]]:
+         spice: Path) -> tuple[list[Finger], list[Unit], dict[str, str]]:
     """Each finger, resistor body and MIM unit with the SPICE device, the matched group and
-    the member of that group that it belongs to.
+    the member of that group that it belongs to; and the SPICE net that each net of those
+    pieces stands for.
 
     Labelled nets stand for the SPICE nets of their names. The others are learnt: a piece
     that one SPICE device (or one class of alike resistors or capacitors) alone fits
@@ -584,7 +566,7 @@ def join(fingers: list[Finger], units: list[Unit], subckt: Subckt, labels: froze
         raise LayoutCheckError(f"{spice}: matched device(s) {', '.join(missing)} join no device of the GDS")
     members = _members(subckt)
     joined = [replace(p, member=members.get(p.device, p.device)) for p in joined]
-    return joined[:len(fingers)], joined[len(fingers):]
+    return joined[:len(fingers)], joined[len(fingers):], nets
 
 
 def _nets_of(piece) -> tuple[str, ...]:
@@ -670,20 +652,27 @@ def _ordered(rows) -> list[list]:
 
 def is_common_centroid(rows, tolerance: float = CENTROID_TOLERANCE_NM) -> bool:
     """Every device's mean centre lies within `tolerance` of the group's, in x and in y."""
+    _, dx, dy = worst_offset(rows)
+    return abs(dx) <= tolerance and abs(dy) <= tolerance
+
+
+def worst_offset(rows) -> tuple[str, float, float]:
+    """The device whose mean centre lies furthest from the group's, in x or in y, and its
+    offset (x, y) from the group's mean centre."""
     placed = [f for row in rows for f in row]
     gx, gy = _mean(placed)
-    for device in {name for name, _, _ in placed}:
+    offsets = []
+    for device in sorted({name for name, _, _ in placed}):
         dx, dy = _mean([f for f in placed if f[0] == device])
-        if abs(dx - gx) > tolerance or abs(dy - gy) > tolerance:
-            return False
-    return True
+        offsets.append((device, dx - gx, dy - gy))
+    return max(offsets, key=lambda o: max(abs(o[1]), abs(o[2])))
 
 
-def is_interdigitated(rows) -> bool:
+def runs_cycle(rows) -> bool:
     """Every row reads as runs of one length cycling through all devices in one order.
 
-    The cycle must come round again (more runs than devices): AABB is two blocks, not
-    interdigitated; ABA and AABBAA are."""
+    The cycle must come round again (more runs than devices): AABB is two blocks; ABA,
+    ABAB and AABBAA cycle."""
     devices = {name for row in rows for name, _, _ in row}
     for row in rows:
         if not row:
@@ -698,12 +687,19 @@ def is_interdigitated(rows) -> bool:
     return True
 
 
+def is_interdigitated(rows, tolerance: float = CENTROID_TOLERANCE_NM) -> bool:
+    """The runs cycle in every row, and the device centroids coincide as for common-centroid.
+
+    A row that cycles but whose centroids lie apart (ABAB: one run apart) is not matched."""
+    return runs_cycle(rows) and is_common_centroid(rows, tolerance)
+
+
 def placement(rows) -> str | None:
-    """COMMON_CENTROID, INTERDIGITATED or None (neither)."""
-    if is_common_centroid(rows):
-        return COMMON_CENTROID
+    """INTERDIGITATED, COMMON_CENTROID (centroids coincide, the runs don't cycle) or None."""
     if is_interdigitated(rows):
         return INTERDIGITATED
+    if is_common_centroid(rows):
+        return COMMON_CENTROID
     return None
 
 
@@ -729,8 +725,11 @@ def check_order(cell: str, subckt: Subckt, rows: list[list]) -> list[Finding]:
         if placed and placement(placed) is None:
             gx, gy = _mean([f for row in placed for f in row])
             order = " / ".join(" ".join(f"{n}*{k}" for n, k in _runs([f[0] for f in row])) for row in placed)
+            device, dx, dy = worst_offset(placed)
             findings.append(Finding(cell, "a", ",".join(group),
-                                    f"order {order} is neither common-centroid nor interdigitated", gx, gy))
+                                    f"order {order} is neither common-centroid nor interdigitated: "
+                                    f"the centroid of {device} lies {dx:+.1f} nm in x and {dy:+.1f} nm "
+                                    f"in y off the group's (limit {CENTROID_TOLERANCE_NM} nm)", gx, gy))
     return findings
 
 
@@ -789,6 +788,92 @@ def check_ring(cell: str, layout: db.Layout, top: db.Cell, devices: list) -> lis
     return findings
 
 
+# --- (d) the ring's tap type and net ---------------------------------------------------------------
+
+def check_ring_kind(cell: str, rings: list[TapRing], nwell: db.Region, devices: list,
+                    subckt: Subckt, nets: dict[str, str], dbu: float, spice: Path) -> list[Finding]:
+    """The innermost ring round each device: its tap of the kind and on the net the device's
+    body needs. One finding per ring and unmet kind, and per ring and unmet net."""
+    per_nm = 1 / (dbu * 1000)
+    held: dict[int, list] = {}
+    for piece in devices:
+        box = db.Region(db.Box(round(piece.x0_nm * per_nm), round(piece.y0_nm * per_nm),
+                               round(piece.x1_nm * per_nm), round(piece.y1_nm * per_nm)))
+        around = [i for i, ring in enumerate(rings) if (box - db.Region(ring.hole)).is_empty()]
+        if around:
+            held.setdefault(min(around, key=lambda i: rings[i].hole.area()), []).append(piece)
+    body = _BodyNets(subckt, spice)
+    findings = []
+    for i, pieces in sorted(held.items()):
+        ring = rings[i]
+        groups = _groups_text(pieces) or "none"
+        kinds: dict[str, list] = {}
+        bodies: dict[str, list] = {}
+        for piece in pieces:
+            x, y = round(piece.x_nm * per_nm), round(piece.y_nm * per_nm)
+            on_nwell = (db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)) - nwell).is_empty()
+            kinds.setdefault(_wanted_kind(piece, on_nwell), []).append(piece)
+            bodies.setdefault(body.of(piece), []).append(piece)
+        for kind, wanting in sorted(kinds.items()):
+            if kind != ring.kind:
+                findings.append(Finding(cell, "d", groups,
+                                        f"ring tap is {TAP_TEXT[ring.kind]}; the {_names(wanting)} "
+                                        f"need {TAP_TEXT[kind]}", ring.x_nm, ring.y_nm))
+        stands_for = nets.get(ring.net, None if _is_anonymous(ring.net) else ring.net)
+        for net, wanting in sorted(bodies.items()):
+            if stands_for != net:
+                have = ring.net
+                if stands_for is None:
+                    have += " (no label, and no device terminal on it)"
+                elif stands_for != ring.net:
+                    have += f" (the SPICE net {stands_for})"
+                findings.append(Finding(cell, "d", groups,
+                                        f"ring tap is on net {have}, not on {net}, "
+                                        f"the body net of the {_names(wanting)}", ring.x_nm, ring.y_nm))
+    return findings
+
+
+def _wanted_kind(piece, on_nwell: bool) -> str:
+    """p+ round an nfet, n+ round a pfet; round a resistor or a capm, the tap of the well
+    under its centre (n+ on n-well, else p+)."""
+    if piece.kind in ("nfet", "pfet"):
+        return P_TAP if piece.kind == "nfet" else N_TAP
+    return N_TAP if on_nwell else P_TAP
+
+
+def _names(pieces) -> str:
+    """'nfet gates of diode, out' and the like, one phrase per kind of unit."""
+    by_kind: dict[str, set[str]] = {}
+    for piece in pieces:
+        by_kind.setdefault(piece.kind, set()).add(piece.device)
+    return "; ".join(f"{UNITS[kind]} of {', '.join(sorted(names))}" for kind, names in sorted(by_kind.items()))
+
+
+class _BodyNets:
+    """The SPICE net of each device's body: a MOS line's bulk (its fourth net), a resistor
+    line's third net; for a MIM line or a resistor line of two nets, the one port of the
+    subckt that no device line names."""
+
+    def __init__(self, subckt: Subckt, spice: Path):
+        self.by_name = {d.name: d for d in subckt.devices}
+        named = {n for d in subckt.devices for n in d.nodes}
+        self.free_ports = [port for port in subckt.ports if port not in named]
+        self.subckt, self.spice = subckt, spice
+
+    def of(self, piece) -> str:
+        device = self.by_name[piece.device]
+        if device.kind in ("nfet", "pfet"):
+            return device.nodes[3]
+        if device.kind == RES and len(device.nodes) == 3:
+            return device.nodes[2]
+        if len(self.free_ports) != 1:
+            ports = " ".join(self.free_ports) or "none"
+            raise LayoutCheckError(f"{self.spice}: the ring net of {device.name} is the one port of "
+                                   f".subckt {self.subckt.name} that no device line names; "
+                                   f"such ports: {ports}")
+        return self.free_ports[0]
+
+
 # --- the whole check of one cell ------------------------------------------------------------------
 
 def check_cell(gds: Path, spice: Path) -> tuple[str, list[Finding]]:
@@ -797,12 +882,14 @@ def check_cell(gds: Path, spice: Path) -> tuple[str, list[Finding]]:
     layout, top = read_layout(gds)
     found = extract(layout, top, gds)
     subckt = read_subckt(spice, top.name)
-    fingers, units = join(found.fingers, found.units, subckt, found.labels, spice)
+    fingers, units, nets = join(found.fingers, found.units, subckt, found.labels, spice)
     devices = fingers + units
     rows = rows_of(fingers) + resistor_rows(units)
     findings = (check_order(top.name, subckt, rows + mim_rows(units))
                 + check_row_ends(top.name, rows) + check_array_edge(top.name, units)
-                + check_ring(top.name, layout, top, devices))
+                + check_ring(top.name, layout, top, devices)
+                + check_ring_kind(top.name, found.rings, found.nwell, devices, subckt, nets,
+                                  layout.dbu, spice))
     return top.name, findings
 
 
