@@ -1,12 +1,7 @@
 MIM array ratio error, each capacitor read from its top plate's AC current
-* Specification (shared architecture, section 1.3): mimarray.ratio_error_pct, the ratio
-* error |Ca / Cb - 1| * 100 of the MIM array cell mimpair, <= 0.5 % at every corner, after
-* extraction (binding). mim_pct_signed = (Ca / Cb - 1) * 100 is printed for the record.
-* Circuit: a 1 V AC source on each top plate (ca, cb), the bottom plate (bot) and the
-* substrate ring (vss) at 0 V. Both top plates swing together, so the coupling between
-* them carries no current; each source's current is jw times its plate's capacitance to
-* bot and to the substrate.
-* Measurement: one AC point at 1 MHz; C = |I| / (2 pi f) for each source.
+* Row mim_ratio (doc/primitives.rst). Both top plates swing together, so the coupling
+* between them carries no current.
+Vsupply vdd 0 {vdd}
 Vtop_a ca 0 dc 0 ac 1
 Vtop_b cb 0 dc 0 ac 1
 Vbot bot 0 0
