@@ -1,10 +1,4 @@
-"""diffpair bench, second path: the offset from the wrdata table, with numpy.
-
-Reads $SIGNOFF_DIR/diffpair_op.txt (columns inp, inn, outp, outn) and the deck's log
-($SIGNOFF_DIR/run.log) and prints:
-  offset_mv        = 1000 * (v(inp) - v(inn)) at the nulled output, common mode 0.9 V
-  offset_twice_mv  = |offset_mv - offset_mv_meas|, the two paths' difference
-"""
+"""Diff pair offset, second path."""
 from __future__ import annotations
 
 import os

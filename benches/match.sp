@@ -1,15 +1,6 @@
 mirror ratio and diff pair offset mismatch, one sample a run
-* Specification (shared architecture, section 1.3): match.mirror_pct, the signed ratio
-* error Iout / (N * Iin) - 1 of the mirror cell, mean +- 3 sigma of 40 fixed-seed samples
-* within +-2 % (stretch). The mirror cell judged is pmirror1, the detector's MP2/MP3
-* shape; nmirror3's signed error is printed as mirror_pct_nmirror3 for the record.
-* match.diffpair_mv: the input-referred offset of ndiffpair, mean +- 3 sigma of 40
-* samples within +-3 mV (stretch), in the diffpair bench's circuit.
-* match.res_pct: the signed ratio error R_A / R_B - 1 of rpair, mean +- 3 sigma of 40
-* samples within +-0.5 % (stretch), in the resarray bench's circuit.
-* match.mim_pct: the signed ratio error Ca / Cb - 1 of mimpair, mean +- 3 sigma of 40
-* samples within +-0.3 % (stretch), in the mimarray bench's circuit (1 V AC at 1 MHz).
-* Circuits as the mirror, diffpair, resarray and mimarray benches.
+* Rows mirror_match, diffpair_match, res_match and mim_match (doc/primitives.rst), in the
+* circuits of the mirror, diffpair, resarray and mimarray benches.
 Vsupply vdd 0 {vdd}
 Iin_n3 vdd in_n3 25u
 Xn3 in_n3 out_n3 0 nmirror3

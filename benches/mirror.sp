@@ -1,9 +1,5 @@
 mirror ratio error of every mirror cell, output held at the diode's voltage
-* Specification (shared architecture, section 1.3): mirror.ratio_error_pct, the worst
-* |Iout / (N * Iin) - 1| over every mirror cell, <= 1.0 % at every corner, after extraction.
-* Circuit: each mirror's input is fed its design current (blocks/primitives/sizing.py);
-* a unity-gain buffer holds its output at the diode's voltage, and a 0 V source in that
-* path reads the output current. One operating point per corner.
+* Row mirror_ratio (doc/primitives.rst).
 Vsupply vdd 0 {vdd}
 * nfet 1:3 mirror, 25 uA in
 Iin_n3 vdd in_n3 25u

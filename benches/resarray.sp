@@ -1,10 +1,5 @@
 resistor array ratio error of every resistor array cell
-* Specification (shared architecture, section 1.3): resarray.ratio_error_pct, the worst
-* ratio error between the matched resistors of every resistor array cell, <= 0.5 % at
-* every corner, after extraction.
-* Circuit: rpair's resistors A and B (four units each, nominal ratio 1) each see 1.0 V on
-* their p end and 0.5 V on their n end, the substrate at 0 V; 0 V sources read their
-* currents. R = 0.5 V / I; ratio error = |R_A / (N * R_B) - 1|, N = 4 / 4.
+* Row res_ratio (doc/primitives.rst).
 Vsupply vdd 0 {vdd}
 Vhigh vhigh 0 1.0
 Vlow vlow 0 0.5

@@ -1,9 +1,6 @@
 switch device on-resistance, gate fed through its gate resistor
-* The project's own stretch row switch_ron (signoff/primitives.toml): the on-resistance of
-* the switch device nswitch at Vds near 0, at most 20 ohm at every corner, after extraction.
-* Circuit: the gate port at vdd (through the cell's 18 kohm gate resistor, which carries no
-* DC current), the body port and the substrate at 0 V, the deep n-well at vdd; 10 mV from
-* d to s. R_on = 10 mV / I(d).
+* The project's stretch row switch_ron (doc/primitives.rst). The gate resistor carries no
+* DC current, so the gate sits at vdd.
 Vsupply vdd 0 {vdd}
 Vgate g vdd 0
 Vbody b 0 0

@@ -1,9 +1,4 @@
-"""Build entry: turn every listed cell description into its GDS, SPICE and LEF views.
-
-    python blocks/build_views.py BUILD_DIR
-
-writes BUILD_DIR/gds/CELL.gds, BUILD_DIR/spice/CELL.spice and BUILD_DIR/lef/CELL.lef.
-"""
+"""Build entry of every cell's views."""
 from __future__ import annotations
 
 import sys

@@ -1,34 +1,206 @@
-Cases of the second review of the plan
-======================================
+Design review findings
+======================
 
-Issue 6 lists cases found by reading the plan. Each is run here with the shortest
-simulation that shows it; a case that holds is entered below.
+The design of tekmatchcell was reviewed in three rounds before and during the first
+release. The first round hunted faults of ordinary operation (ids O1 to O5), of limits,
+errors and mode changes (E1 to E5), and of budgets (B1 to B5). The second round gave one
+case (S1), and the third read the changes of the second (R1 to R5). The table gives, for
+each finding, its failing case, its severity, the fix or the reason for none, and what
+covers it now. Where the part is not built yet, the last column names its open row in
+``signoff/pending``. The failing cases come from short trial runs made for the review, not
+from the project's designs, except where the last column names a project run.
 
-Case 1: the square-law check is wrong by 2 in weak inversion
--------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-The plan's second check predicts the detector's low-power output from
-K = gm^2 / (4 Id), that is a mean current rise of gm^2 Vm^2 / (8 Id). This holds for a
-square-law device only. In weak inversion the rise is twice that. A correct bench would
-then print a ratio near 2 and fail the 0.7 ... 1.4 row, and a bench that halves y would pass.
-
-Run: ``doc/cases/squarelaw_case1.sp`` with ngspice 45, tt models, 27 C, reltol 1e-6 (one
-nfet, W = 10 um, L = 0.5 um, drain at 1.8 V, 20 mV of 2.4 GHz on the gate, mean current
-over 40 cycles; derivatives from DC points 5 mV apart). It printed:
-
-=========  ======  ==========  ========================  ==================================
-vbias, V   Id, uA  gm/Id, 1/V  rise / (gm^2 Vm^2/(8 Id))  rise / ((1/4) (dgm/dVgs) Vm^2)
-=========  ======  ==========  ========================  ==================================
-0.35       0.0116  26.2        2.26                      1.15
-0.90       222     6.38        0.84                      1.00
-=========  ======  ==========  ========================  ==================================
-
-The case holds: in weak inversion the plan's form is off by about 2. The general form,
-a quarter of the second derivative of Id times Vm^2, stays within the row's 0.7 ... 1.4
-at both biases.
-
-What became of it: the square-law check is not built yet (it comes with the detector
-design study). The rule is written into its open row ``unbuilt:check:square_law`` in
-``signoff/pending``: the check must predict the rise as (1/4) (dgm/dVgs) Vm^2, with
-dgm/dVgs from small DC gate steps around the operating point, and keep the 0.7 ... 1.4
-limits.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - O1
+     - A diode bias fed from VDD through 88 kohm moves VBIAS from 0.717 V (ff, 125 C) to
+       0.885 V (ss, -40 C). Log error over -18 to 0 dBm is 0.66 dB at tt and 6.8 dB at
+       ff, -40 C. At 0 dBm the unbypassed VBIAS drops 42 mV and moves Vref.
+     - high
+     - The gate bias comes from a reference that holds the rectifier's current density over
+       process, supply and temperature, with start-up, fed from VDD alone. VBIAS has a MIM
+       bypass and the replica its own gate resistor. The sizing code runs at all nine
+       conditions before layout.
+     - Not built. Open rows ``detector:spec:log_error`` and
+       ``unbuilt:run:crossings_power_detector``.
+   * - O2
+     - At ss, 125 C the fixed -18 to 0 dBm window qualifies (0.91 dB), but the widest
+       window is -17 to +4 dBm, so an mdp taken from it (-17 dBm) fails while log error
+       and range pass.
+     - medium
+     - ``mdp_dbm`` is the lowest lower end of any qualifying window at least 18 dB wide.
+       ``dr_db`` stays the width of the widest window.
+     - Not built. Open row ``detector:spec:mdp``.
+   * - O3
+     - At ss, 125 C with y(-18 dBm) = 10.8 mV, equation (2-1) gives 0.91 dB nominal,
+       1.29 dB with a -3 mV offset, 2.20 dB with -6 mV and 0.57 dB with +6 mV.
+     - high
+     - Log error, range and mdp are each the worst over y, y + 6 mV and y - 6 mV, so they
+       hold for every part that meets the offset row.
+     - Not built. Open rows ``detector:spec:log_error``, ``detector:spec:dynamic_range`` and
+       ``detector:spec:mdp``.
+   * - O4
+     - An unterminated 50 ohm source puts twice the line voltage on the high-impedance
+       input. At tt the window moves from -19 to +3 dBm (unterminated) to about -13 to
+       +5 dBm (terminated).
+     - medium
+     - Partly adopted. The binding rows keep Pin as the available power of a 50 ohm source
+       driving the detector's own input. A second bench repeats the sweep with the input
+       loaded by 50 ohm, and its rows ``loaded_log_error`` and ``loaded_mdp`` are stretch
+       targets with the same limits.
+     - Not built. Open rows ``detector:spec:log_error`` and ``detector:spec:mdp``.
+   * - O5
+     - A model load was budgeted at 6 to 9 s, and a ``.lib`` load took 25 to 34 s.
+     - low
+     - None. signoff writes the model section as ``.include`` lines, which load in under a
+       second. Simulation time sets the cost (B1).
+     - The primitives' signoff runs: a whole mirror bench run, models included, takes under a
+       second.
+   * - E1
+     - A well-sized switch keeps insertion loss under 1.5 dB with its series device halved.
+       At ss, 1.62 V, 125 C a 200 um series device gives 0.52 dB, halved 0.96 dB. At
+       480/96 um halving adds only 0.08 to 0.14 dB.
+     - high
+     - The sizing code reports the faulted figures at every condition. If the locked row
+       cannot catch the fault, an own binding row holds the loss to its extracted worst case
+       plus a margin below the worst faulted loss minus the worst nominal loss. It is set
+       last, a second fault entry aims at it, and the locked row's miss is listed.
+     - Not built. Open rows ``unbuilt:fault:series_halved`` and
+       ``spdt:spec:insertion_loss``.
+   * - E2
+     - With Rout Cf = 100 ns, a 1.4 mV residual on a 110 mV node passes a 0.1 % settling
+       test, yet it is 1.1 dB of log error on a 10 mV y. A 0.1 % test on a small y can never
+       pass.
+     - medium
+     - A point is settled when y over its last window and over a window at least 3 tau_max
+       earlier differ by at most 0.2 % of abs(y) + 10 uV. Point lengths are counts from
+       tau_max, and an unsettled point voids the windows that hold it. Tests cover a slow
+       tail, y = 0 and y < 0.
+     - Not built. Open row ``detector:spec:dynamic_range``.
+   * - E3
+     - Tests of simulated figures have no input when pytest runs before signoff: a fresh
+       clone has no run folders.
+     - medium
+     - The bench's post script prints each comparison as a figure, and an own row of the
+       configuration holds it, so it shares signoff's runs. pytest reads committed fixtures
+       only.
+     - Row ``diffpair_twice`` of ``signoff/primitives.toml``, and ``tests/test_measure.py`` on
+       ``tests/cases/wrdata_diffpair_op.txt``. Detector: open rows
+       ``unbuilt:check:measured_twice`` and ``unbuilt:check:square_law``.
+   * - E4
+     - A row met and dropped is copied back from the locked list. The run ends in SIGNOFF
+       OPEN with exit 0 although the row fails.
+     - medium
+     - ``signoff/met`` lists each met row with the run that met it. A test fails when one of
+       them is back in ``signoff/pending``.
+     - ``tests/test_pending.py``.
+   * - E5
+     - A deciding point at 0.998 dB (numpy) against 1.002 dB (``.meas``) makes the range
+       18 dB in one path and 17 dB in the other.
+     - medium
+     - Window edges are interpolated between the last passing and the first failing point,
+       with the line held fixed. The two paths are compared point by point on y and on log
+       error. Tests cover exactly 1.000 dB and ties in both orders.
+     - Point-by-point comparison of the diff pair (row ``diffpair_twice``). Detector: open
+       row ``unbuilt:check:measured_twice``.
+   * - B1
+     - A 200 ns sweep point at an 8 ps step takes 4 to 6 s on a schematic and 16 to 22 s
+       on an extracted stand-in. Nine sweeps are about 100 CPU-minutes, and a 2-core
+       machine takes four times as long as 8 cores.
+     - high
+     - Sweep and step benches step at 20 ps with reltol 1e-4, run one transient per
+       condition, save only the vectors they measure, and set each point's length by count
+       from tau_max. Every issue records the time of each whole ``signoff run``.
+     - The primitives' runs: ``signoff run signoff/primitives.toml`` in 9.2 s and
+       ``.ci/run`` in 38 s on 8 cores (issue 4). Detector: open row
+       ``detector:spec:log_error``.
+   * - B2
+     - The first rule for catching ``replica_pfet_wider`` (0.1 Vq > 6 mV + 3 sigma) needs
+       Vq above 420 mV at a 2.9 % relative sigma, while the offset row allows Vq of 70 mV
+       at most.
+     - high
+     - The fault is caught when abs(0.1 Vq) + 3 sigma exceeds 6 mV at some condition. The
+       sizing code checks that with margin where Vq is largest.
+     - Not built. Open row ``unbuilt:fault:replica_pfet_wider``.
+   * - B3
+     - With Rb 87 kohm, Cc 4 pF and MN1 40/2 um, Vdet at -10 dBm is 43.9 mV at 200 ns,
+       49.8 mV at 800 ns and 51.5 mV at 2 us, long after a 0.1 % settle test passes.
+     - medium
+     - The sizing code holds Rb (Cc + Cg) at or below Rout Cf and reports tau_max. Settling
+       is judged as in E2.
+     - Not built. Open row ``detector:spec:log_error``.
+   * - B4
+     - One full detector run takes about 25 min on 8 cores, and the first step of work held
+       the devices, ring, mirror, diff pair, views, layout check, configuration and CI.
+     - medium
+     - The first step was split: central cells and sign-off, then the layout rule check with
+       the diff pair, then the passives and the switch device. The detector's layout is
+       split from its full run with faults.
+     - Issues 2, 3 and 4, each signed off on its own run of ``signoff/primitives.toml``.
+   * - B5
+     - A second extracted sweep for the tests would add about 11 min.
+     - low
+     - As E3.
+     - As E3.
+   * - S1
+     - The square-law check's K = gm^2 / (4 Id) holds only in strong inversion. One nfet
+       10/0.5 um at tt, 27 C with 20 mV at 2.4 GHz gives a rise of 2.26 times
+       gm^2 Vm^2 / (8 Id) at 0.35 V of gate bias and 0.84 at 0.90 V. Against
+       (1/4) (dgm/dVgs) Vm^2 it gives 1.15 and 1.00.
+     - high
+     - The rise is predicted as (1/4) (dgm/dVgs) Vm^2, with dgm/dVgs from small DC gate
+       steps around the operating point. The row keeps its limits of 0.7 to 1.4.
+     - The run of ``doc/cases/squarelaw_case1.sp`` (ngspice 45, tt, 27 C, reltol 1e-6) gave
+       the figures of the failing case. The check itself is open:
+       ``unbuilt:check:square_law``.
+   * - R1
+     - The primitives' crossing row could close before the pfet diff pair and the n-way
+       resistor array exist. They would then never run at the crossings, and a miss could
+       not be listed.
+     - high
+     - The row stays, narrowed to the primitives not built yet. Each new primitive runs at
+       the crossings before its name leaves the row.
+     - The crossing runs in the primitives' page (doc/primitives.rst), section "Crossings". Open row
+       ``unbuilt:run:crossings_primitives``, narrowed to the unbuilt primitives.
+   * - R2
+     - MP2, MP3, MP2' and MP3' laid out as 1, 4, 1 and 4 units: two single units never
+       share a centroid, so the centroid rule would refuse the detector's mirror group.
+     - high
+     - A mirror of ratio N has k (N + 1) units, k chosen so that every centroid coincides.
+       The detector's group has at least two units a device, for example 2, 8, 2 and 8 in a
+       4 by 5 array with MP2 and MP2' on opposite diagonals, with a test.
+     - The layout rule check's centroid rule for interdigitated rows and arrays
+       (doc/primitives.rst, section "The layout rule check"). The detector's group is not
+       built yet. Open row ``detector:spec:offset``.
+   * - R3
+     - A sample whose bias stays at its zero-current state, or whose servo sits at a rail,
+       puts Vdet and Vref near 0 V. It prints about 0 mV of offset and lowers sigma, and the
+       sweep has no mismatch to show it.
+     - high
+     - The offset bench prints Vref and the bias current of each sample, and an own binding
+       row holds them inside the sizing code's bounds. A startup bench ramps VDD at each
+       corner.
+     - Not built. Open row ``detector:spec:offset``.
+   * - R4
+     - Blocking capacitors for P1dB add 0.08 to 0.30 dB and would fail an own loss row set
+       early. A margin of 0.12 dB obeys "below the largest shift" yet misses a fault whose
+       shift at the worst nominal condition is 0.10 dB.
+     - medium
+     - The own row is set last. Its margin stays below the worst faulted loss minus the worst
+       nominal loss over the nine conditions.
+     - Not built. Open row ``unbuilt:fault:series_halved``.
+   * - R5
+     - Both measurement paths read one transient's vectors, so they agree at a 20 ps step
+       and at 50 ps alike while the rectified mean moves.
+     - medium
+     - A cut of simulated time is accepted only against a reference run (8 ps step, twice
+       the point length) on the extracted netlist at tt, 27 C and ss, -40 C, kept as an own
+       row at tt.
+     - Not built. Open row ``detector:spec:log_error``.

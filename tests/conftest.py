@@ -1,4 +1,4 @@
-"""Put the source tree on the import path, found from this file's place."""
+"""Source tree on the import path."""
 import sys
 from pathlib import Path
 

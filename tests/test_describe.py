@@ -1,4 +1,4 @@
-"""Cell descriptions refuse what can't be drawn, and name the field at fault."""
+"""Tests of the cell descriptions."""
 import pytest
 
 from tekmatchcell.describe import Mirror, Mos, Ring, Side, is_common_centroid

@@ -1,4 +1,4 @@
-"""The differential pair's description, row order, row nets and SPICE view."""
+"""Tests of the differential pair."""
 from __future__ import annotations
 
 import pytest

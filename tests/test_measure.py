@@ -1,6 +1,4 @@
-"""The measurement readers of src/tekmatchcell/measure/ngspice.py and the diffpair bench's
-second path, on files written here (tests/cases/wrdata_diffpair_op.txt is a hand-written
-three-point table in the layout of ngspice's wrdata: scale and value for each vector)."""
+"""Tests of the ngspice readers."""
 from __future__ import annotations
 
 import os

@@ -1,4 +1,4 @@
-"""The MIM array's description, common-centroid order, SPICE view and port labels."""
+"""Tests of the MIM array."""
 from __future__ import annotations
 
 import pytest

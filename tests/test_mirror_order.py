@@ -1,4 +1,4 @@
-"""The mirror's row order: common-centroid for every ratio 1:1 to 1:8, dummies at both ends."""
+"""Tests of the mirror's row order."""
 import pytest
 
 from tekmatchcell.describe import Mos, Ring

@@ -1,9 +1,4 @@
-"""signoff/met against signoff/pending: a row once met must not be open again.
-
-Each file has one row a line, 'KEY  reason', with '#' comment lines; KEY is
-NAME:CHECK or NAME:CHECK:ITEM. A row without a reason, or a key of another form, is an
-error, never a pass.
-"""
+"""Met rows stay out of pending."""
 from __future__ import annotations
 
 import re

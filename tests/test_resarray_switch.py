@@ -1,4 +1,4 @@
-"""The resistor array's and the switch device's descriptions, series chains and SPICE views."""
+"""Tests of the resistor array and switch device."""
 from __future__ import annotations
 
 from dataclasses import replace

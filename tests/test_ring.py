@@ -1,14 +1,4 @@
-"""The guard ring closes round the diffusion, the n-well covers a pfet cell, all on grid.
-
-How each figure is measured:
-- Ring closed: the union of the TAP rects (gdstk "or", nm as floats) is one polygon; the
-  DIFF bounding box lies inside its outer box, off the tap (no corner on or in the tap, an
-  empty "and"), and wholly in one hole whose bounding box stays clear of the outer box on
-  all four sides. The area check alone can't tell a ring from a U; the hole's extent can.
-- Well: each DIFF rect lies at least difftap.8 and each TAP rect difftap.10 inside an NWELL.
-- Grid: every corner is a multiple of 5 nm; the PR boundary starts at (0, 0) and bounds
-  every shape.
-"""
+"""Tests of the guard ring."""
 from __future__ import annotations
 
 import math

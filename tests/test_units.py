@@ -1,7 +1,4 @@
-"""Lengths on the 5 nm grid, the field checks, and the grid in drawn shapes.
-
-A length is a whole number of nanometres on the 5 nm grid; anything else is refused.
-"""
+"""Tests of units and the grid."""
 import pytest
 
 from tekmatchcell.draw.shapes import Rect, column

@@ -1,14 +1,4 @@
-"""The SPICE, LEF and GDS views of every cell agree with its description and its drawing.
-
-What each test measures:
-- SPICE: the .subckt ports, and each device's nodes, nf and total w against the description.
-- LEF: SIZE against the PR boundary; one PIN per port; every li, met1 and met2 rect of the
-  drawing once, in a PIN or in OBS.
-- GDS: the file read back with gdstk: top cell name, one label and one pin per port, and
-  the same bytes from the same drawing.
-- views/: the committed SPICE and LEF are the text that the code writes now.
-Drawings are made in memory; files go to pytest's tmp_path only.
-"""
+"""Tests of the three views."""
 from __future__ import annotations
 
 import re

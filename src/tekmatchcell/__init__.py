@@ -1,1 +1,1 @@
-"""tekmatchcell: matched layout primitives for the SKY130 1.8 V devices."""
+"""Matched layout primitives for SKY130."""

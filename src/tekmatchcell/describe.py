@@ -1,9 +1,4 @@
-"""Typed descriptions of the library's cells: one frozen dataclass per cell.
-
-Every W, L, finger count, row order, dummy count, ring width and pin side is a field with
-its unit. A length without its unit, off the 5 nm grid, zero or negative raises an error
-that names the field. The sizing code fills these in; the drawing code only reads them.
-"""
+"""Cell descriptions."""
 from __future__ import annotations
 
 from dataclasses import dataclass, fields

@@ -1,10 +1,4 @@
-"""Quantities with their units.
-
-Lengths are whole nanometres on the 5 nm manufacturing grid. A bare number is never a
-length: a description field that takes a Length refuses an int or a float, so that every
-size in a description carries its unit. Currents, resistances and capacitances carry
-theirs the same way.
-"""
+"""Quantities with their units."""
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
-# A_VGS of the sky130 1.8 V nfet and pfet from 48 fixed-seed mismatch samples of pair.sp.
-# One run folder per sample, one ngspice thread each, samples run 4 at a time.
-# Prints sigma of each pair's dVgs and A_VGS = sigma * sqrt(W * L / 2), W = L = 2 um.
+# Gate-voltage mismatch constants A_VGS
+# One run folder a sample, one ngspice thread each, 4 samples at a time.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:-build/avt}

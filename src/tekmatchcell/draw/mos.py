@@ -1,9 +1,4 @@
-"""Own multi-finger MOS rows on the kit's layers, with shared diffusion.
-
-A row is a run of vertical poly fingers over one diffusion. Strip j (the source or drain
-between fingers j-1 and j) is centred at x = j * pitch; finger i lies between strips i and
-i+1. The diffusion spans y = 0 .. w. Each drawing step below is one function.
-"""
+"""Multi-finger MOS rows."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -22,6 +17,8 @@ GATE_GAP_NM = 250
 GATE_BAR_NM = t.LICON_1 + 2 * t.LICON_8A
 
 
+# Strip j, the source or drain between fingers j-1 and j, is centred at x = j * pitch, and
+# finger i lies between strips i and i+1. The diffusion spans y = 0 .. w.
 @dataclass(frozen=True)
 class Row:
     """Where a row's strips and fingers lie, and which net each strip and gate carries."""

@@ -1,8 +1,4 @@
-"""A closed tap ring: tap, its implant, licon, li, mcon and met1, all the way round.
-
-For an nfet group the ring is p+ tap on the substrate; for a pfet group it is n+ tap, and
-an n-well covers the ring and everything inside it.
-"""
+"""Closed tap rings."""
 from __future__ import annotations
 
 from ..describe import Ring

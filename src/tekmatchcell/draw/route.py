@@ -1,4 +1,4 @@
-"""Routing steps shared by the primitives: met1 strips to met2 rails, and the cell frame."""
+"""Shared routing steps."""
 from __future__ import annotations
 
 from ..tech import sky130 as t

@@ -1,9 +1,4 @@
-"""The drawn form of a cell: rectangles on kit layers, each with the net it carries.
-
-Every shape of the library is a Manhattan rectangle in whole nanometres. A shape that
-carries a net knows it, so that the LEF and the labels come from the same drawing as the
-GDS.
-"""
+"""Drawn shapes of a cell."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field, replace

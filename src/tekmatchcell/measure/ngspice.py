@@ -1,8 +1,4 @@
-"""Reading what an ngspice deck leaves behind: wrdata tables and 'name = value' lines.
-
-A missing, empty or garbled input raises MeasureError; nothing here returns a zero for
-something it could not read.
-"""
+"""Readers of ngspice output."""
 from __future__ import annotations
 
 import math

@@ -1,13 +1,4 @@
-"""Differential pair in one common-centroid row: ABBA, (ABBA)(ABBA), ...
-
-The unit is a pair of fingers that share a drain and a gate bar. Each input device has an
-even number of pairs, laid ABBA so that both centroids fall at the row's centre.
-
-Layout, bottom to top: the two drain rails on met2 under the row, the finger row, the gate
-bars, then the gate rails and the tail rail on met2. Every drain strip crosses both drain
-rails and every gate strip both gate rails, so the wiring of A and B is alike. The dummy
-fingers' gates reach the ring through li.
-"""
+"""Differential pair."""
 from __future__ import annotations
 
 from ..describe import DiffPair, Mos, Ring, Side

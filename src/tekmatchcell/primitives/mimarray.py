@@ -1,34 +1,4 @@
-"""Common-centroid array of two matched MIM capacitors, with one ring of dummy units.
-
-Specification (shared architecture, section 1.3): mimarray.ratio_error_pct, the ratio
-error |Ca/Cb - 1| after extraction, <= 0.5 % at every corner (binding); match.mim_pct,
-3 sigma of 40 samples, within +-0.3 % (stretch).
-
-Circuit. Ca and Cb are sky130_fd_pr__cap_mim_m3_1 capacitors of `units_per_cap` equal
-units each. Their top plates are the ports ca and cb; one met3 sheet is the bottom plate of
-every unit (port bot). A ring of dummy units closes the array; each dummy's top plate is
-tied to bot. A p+ tap ring on vss encloses it all.
-
-Layout, as drawn here (pin_side NORTH; SOUTH flips it upside down):
-
-    ca bus (met4) ------------------
-     D | D | D | D | D | D          row 0: dummies
-     D | A | B | B | A | D          the core: A and B units
-     D | B | A | A | B | D
-     D | D | D | D | D | D          last row: dummies
-    cb bus (met4) ------------------
-    (| is a channel with two met4 tracks: cb on its left, ca on its right)
-
-Each unit is a capm square with a via3 array on it and a met4 plate over the vias. Every
-channel between two columns holds two met4 tracks: the left one runs from the core's top
-down to the cb bus, the right one from the core's bottom up to the ca bus. An A unit
-reaches the ca track on its left by a short met4 stub, a B unit the cb track on its right.
-Every channel holds both tracks whatever the order, so Ca and Cb see the same wiring; an
-order that is its own half-turn image with A and B exchanged (DABBAD over DBAABD) makes the
-wiring of Ca that of Cb turned half a turn. A dummy reaches the bottom plate through a via3
-beside it: a north-row dummy on its right, a south-row dummy on its left, a west-column
-dummy on its left and an east-column dummy on its right.
-"""
+"""MIM capacitor array."""
 from __future__ import annotations
 
 from dataclasses import dataclass

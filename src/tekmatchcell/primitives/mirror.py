@@ -1,13 +1,4 @@
-"""Current mirror of any integer ratio 1:N in one common-centroid row.
-
-The unit is a pair of fingers that share a drain. The diode has `p` pairs and the output
-N*p pairs; p is the least that lets the row read the same from both ends (p = 1 for even
-N, 2 for odd N). Dummy fingers close each row end, with their gates tied to the rail.
-
-Layout, bottom to top: the rail strip on met1 (joined to the ring), the finger row, the
-gate bar, then one met2 rail per signal net. Every drain reaches its rail by the same met1
-strip, so the wiring of both devices is alike.
-"""
+"""Current mirror of any integer ratio."""
 from __future__ import annotations
 
 from ..describe import Mirror, Mos, Ring, Side

@@ -1,4 +1,4 @@
-"""Row orders of matched groups that read the same from both ends (common-centroid)."""
+"""Symmetric row orders."""
 from __future__ import annotations
 
 

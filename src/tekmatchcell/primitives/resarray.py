@@ -1,11 +1,4 @@
-"""Matched res_xhigh_po resistors from equal units in series, in one common-centroid row.
-
-Each unit is a vertical strip of p+ poly: a body of length l under the resistor marker,
-and a contact head at each end (a licon slot, li, mcon, met1). The units of one resistor
-are joined in series, head to head, top and bottom in turn, by met2 links on tracks
-above and below the row; the two free heads of each resistor go to its port rails, beyond
-the links. Dummy units close the row, their heads tied to the ring's li.
-"""
+"""res_xhigh_po resistor array."""
 from __future__ import annotations
 
 from ..describe import ResArray, Ring, Side

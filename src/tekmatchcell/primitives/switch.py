@@ -1,13 +1,4 @@
-"""RF switch device: a multi-finger nfet in a deep n-well isolated p-well, with a gate
-resistor and a body resistor (the thesis, section 3.2.3, figures 3-3 and 3-4).
-
-Layout, from the inside out: the finger row (sources down to the s rail, drains up to the
-d rail, the gate bar up to the inner gate rail); the p+ tap ring of the isolated p-well
-(the body node); the n-well ring over the deep n-well's edge with its n+ tap ring (vdnw);
-beside it the two res_xhigh_po resistors in the substrate; the substrate's p+ tap ring
-(vss) round all. The gate rail runs out to the gate resistor and the body ring to the body
-resistor on met2; the resistors' far heads are the ports g and b.
-"""
+"""RF switch device."""
 from __future__ import annotations
 
 from ..describe import Mos, Ring, Side, SwitchDevice

@@ -1,9 +1,4 @@
-"""SKY130 layers and the design rules that the library's drawing steps satisfy.
-
-Each rule constant is named after its SkyWater periphery rule (poly.2, licon.5a, ...) and
-holds the rule's value in nanometres. Only rules that a drawing step uses are here.
-Layer numbers are the kit's GDS layer and datatype pairs.
-"""
+"""SKY130 layers and design rules."""
 from __future__ import annotations
 
 # --- GDS layers: (layer, datatype) -------------------------------------------------------

@@ -1,10 +1,4 @@
-"""SKY130 layers and design rules of the MIM capacitor (sky130_fd_pr__cap_mim_m3_1).
-
-The capacitor's bottom plate is metal3, its top plate the capm layer over it; via3 joins
-the top plate to metal4 above. Each rule constant is named after its SkyWater rule and holds
-the rule's value in nanometres, as the kit's KLayout deck (sky130A_mr.drc) and Magic's
-rules (sky130A.tech) state it. Only rules that a drawing step uses are here.
-"""
+"""SKY130 MIM capacitor rules."""
 from __future__ import annotations
 
 # --- GDS layers: the kit's, kept with the other layers ------------------------------------

@@ -1,4 +1,4 @@
-"""GDS view: the drawing written with gdstk, one top cell, labels on the label purpose."""
+"""GDS view."""
 from __future__ import annotations
 
 import datetime

@@ -1,4 +1,4 @@
-"""LEF view: the cell's size, each port's metal as its PIN, every other metal as OBS."""
+"""LEF view."""
 from __future__ import annotations
 
 from pathlib import Path

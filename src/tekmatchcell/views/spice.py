@@ -1,7 +1,4 @@
-"""SPICE view: the cell's subcircuit on sky130_fd_pr devices with the drawn W, L and nf.
-
-W is the total width of a device (finger width times nf), in micrometres, as the kit's
-models read it (they scale by 1u)."""
+"""SPICE view."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -16,6 +13,8 @@ def _um(length_nm: int) -> str:
     return text.rstrip(".")
 
 
+# W is a device's total width (finger width times nf) in micrometres: the kit's models
+# scale it by 1u themselves.
 def _device(name: str, d: str, g: str, s: str, b: str, mos: Mos, fingers: int) -> str:
     return f"X{name} {d} {g} {s} {b} {mos.model} w={_um(mos.w.nm * fingers)} l={_um(mos.l.nm)} nf={fingers}"
 

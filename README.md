@@ -33,20 +33,22 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 | `src/tekmatchcell/` | the library: units, cell descriptions, SKY130 rules, drawing steps, primitives, views |
 | `blocks/` | sizing code and the build entry (`blocks/build_views.py`) that writes every cell's views |
 | `benches/` | ngspice decks, one per `[[bench]]` of a configuration |
-| `signoff/` | configurations (`primitives.toml`), the locked limits, `pending` and `met` |
+| `signoff/` | configurations (`primitives.toml`), the locked limits, `pending` and `met`; `signoff/crossings/` holds the supply crossings, which CI does not run (`make crossings-primitives`) |
 | `views/` | committed LEF and SPICE of the signed-off cells, checked equal to the built ones |
 | `tests/` | pytest; `tests/cases` written here, `tests/fixtures` taken from elsewhere |
-| `docs/review.md` | each design-review finding and the test or run that covers it |
-| `doc/design_review.rst` | cases of the second review of the plan, and what became of each |
+| `doc/primitives.rst` | the user guide of the primitives: descriptions, sizing, views, specification, results, crossings, the layout rule check |
+| `doc/design_review.rst` | each design-review finding, its fix, and the test or run that covers it |
 
 ## Signed-off cells
 
-| cell | what | sizes |
-|---|---|---|
-| `nmirror3` | nfet current mirror 1:3, row ODOOOODO, one dummy at each end, p+ tap ring | 4 fingers a unit, 3.10 um by 4.19 um |
-| `pmirror1` | pfet current mirror 1:1 (the detector's MP2/MP3 shape), row DOOD, n-well with n+ tap ring | 4 fingers a unit, 17.31 um by 3.03 um |
-| `ndiffpair` | nfet differential pair, row ABBA, one gate bar a finger pair, p+ tap ring; the tail is a port | 4 fingers a device, 2.50 um by 3.75 um |
-| `rpair` | two res_xhigh_po resistors of four units each in series, row ABABBABA, one dummy unit at each end, p+ tap ring | units 1 um by 10 um |
-| `nswitch` | RF switch nfet in a deep n-well isolated p-well, res_xhigh_po gate and body resistors, n-well ring with n+ tap, p+ substrate ring | 8 fingers of 5 um by 0.15 um; resistors 1 um by 10 um |
+| cell | what | device size | outline |
+|---|---|---|---|
+| `nmirror3` | nfet current mirror 1:3, row ODOOOODO, one dummy at each end, p+ tap ring | fingers 3.10 um wide by 4.19 um long, 4 fingers a unit | 82.42 um by 6.775 um |
+| `pmirror1` | pfet current mirror 1:1 (the detector's MP2/MP3 shape), row DOOD, n-well with n+ tap ring | fingers 17.31 um wide by 3.03 um long, 4 fingers a unit | 35.17 um by 21.095 um |
+| `ndiffpair` | nfet differential pair, row ABBA, one gate bar a finger pair, p+ tap ring; the tail is a port | fingers 2.50 um wide by 3.75 um long, 4 fingers a device | 42.26 um by 7.155 um |
+| `rpair` | two res_xhigh_po resistors of four units each in series, row ABABBABA, one dummy unit at each end, p+ tap ring | units 1 um wide with a 10 um body | 15.73 um by 19.84 um |
+| `nswitch` | RF switch nfet in a deep n-well isolated p-well, res_xhigh_po gate and body resistors, n-well ring with n+ tap, p+ substrate ring | 8 fingers 5 um wide by 0.15 um long; resistors 1 um wide with a 10 um body | 15.80 um by 17.165 um |
+| `mimpair` | two MIM capacitors of four units each, ABBA over BAAB inside a ring of dummy units, p+ tap ring | units of 5 um by 5 um | 41.41 um by 25.28 um |
 
-Their figures are in `signoff/met`, each with the run that made it.
+Their figures, with the run that made each, are in `doc/primitives.rst`; the rows they
+met are in `signoff/met`.
