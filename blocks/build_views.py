@@ -7,8 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
+from blocks.power_detector import sizing as detector_sizing  # noqa: E402
 from blocks.primitives import sizing  # noqa: E402
-from tekmatchcell.describe import CapArray, DiffPair, Mirror, ResArray, SwitchDevice  # noqa: E402
+from tekmatchcell.describe import CapArray, DiffPair, Mirror, PowerDetector, ResArray, SwitchDevice  # noqa: E402
 from tekmatchcell.primitives import diffpair, mimarray, mirror, resarray, switch  # noqa: E402
 from tekmatchcell.views import gds, lef, spice  # noqa: E402
 
@@ -17,7 +18,10 @@ SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER", "vdnw": "POWER"}
 # per kind of cell: the module that draws it, and its SPICE view
 VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair),
          ResArray: (resarray, spice.resarray), SwitchDevice: (switch, spice.switch),
-         CapArray: (mimarray, spice.mimarray)}
+         CapArray: (mimarray, spice.mimarray), PowerDetector: (None, spice.power_detector)}
+
+# Blocks drawn on the schematic only so far: their SPICE view alone
+SCHEMATIC_ONLY = (detector_sizing.CELL,)
 
 
 def draw(cell):
@@ -40,6 +44,9 @@ def build(out: Path) -> list[str]:
         spice.write(netlist(cell), out / "spice" / f"{cell.name}.spice")
         lef.write(lef_text(cell, drawing), out / "lef" / f"{cell.name}.lef")
         built.append(cell.name)
+    for cell in SCHEMATIC_ONLY:
+        spice.write(netlist(cell), out / "spice" / f"{cell.name}.spice")
+        built.append(f"{cell.name} (SPICE only)")
     return built
 
 

@@ -296,8 +296,10 @@ class CapArray:
         count(name, "units_per_cap", self.units_per_cap)
         _check_side(name, self.pin_side)
         nets = (self.top_a, self.top_b, self.bottom, self.ring.net)
-        if not all(nets) or len(set(nets)) != len(nets):
-            raise UnitError(f"{name}: top_a, top_b, bottom and ring.net = {nets} must be four different nets")
+        plates = nets[:3]
+        if not all(nets) or len(set(plates)) != 3 or self.ring.net in plates[:2]:
+            raise UnitError(f"{name}: top_a, top_b, bottom and ring.net = {nets} must be three different "
+                            "plates, with the ring on neither top plate")
         _check_order(name, self.order, self.units_per_cap)
 
     @property
@@ -319,7 +321,7 @@ class CapArray:
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return (self.top_a, self.top_b, self.bottom, self.ring.net)
+        return tuple(dict.fromkeys((self.top_a, self.top_b, self.bottom, self.ring.net)))
 
     @property
     def wiring_alike(self) -> bool:
@@ -356,3 +358,162 @@ def _check_order(name: str, order, units_per_cap: int) -> None:
         n = units_per_cap
         raise UnitError(f"{name}.order = {text} is not common-centroid: A's centroid (column, row) is "
                         f"({sums['A'][0] / n:g}, {sums['A'][1] / n:g}), B's ({sums['B'][0] / n:g}, {sums['B'][1] / n:g})")
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """One MIM capacitor of `units` equal units in parallel, top plate first."""
+    name: str
+    unit_w: Length              # capm width of one unit
+    unit_l: Length              # capm length of one unit
+    units: int
+    top: str
+    bottom: str
+
+    def __post_init__(self):
+        name = f"Capacitor {self.name}"
+        _check_lengths(self)
+        for field in ("unit_w", "unit_l"):
+            if getattr(self, field).nm < m.CAPM_1:
+                raise UnitError(f"{name}.{field} = {getattr(self, field)} is under capm.1 ({m.CAPM_1} nm)")
+        count(name, "units", self.units)
+        if not self.top or not self.bottom or self.top == self.bottom:
+            raise UnitError(f"{name}: top {self.top!r} and bottom {self.bottom!r} must be two nets")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One res_xhigh_po resistor of `units` equal units in series, from p to n."""
+    name: str
+    w: Length
+    l: Length
+    units: int
+    p: str
+    n: str
+    body: str
+
+    def __post_init__(self):
+        name = f"Resistor {self.name}"
+        _check_lengths(self)
+        count(name, "units", self.units)
+        if len({self.p, self.n}) != 2 or not self.body:
+            raise UnitError(f"{name}: p {self.p!r} and n {self.n!r} must be two nets, with a body net")
+
+
+MIRROR_PAIR_KEYS = "aAbBD"           # a, A: main diode and output; b, B: replica's; D: dummy
+
+
+@dataclass(frozen=True)
+class MirrorPair:
+    """Two matched 1:N current mirrors, main and replica, in one array of unit devices.
+
+    `order` lists the array's rows, one letter a unit: "a" a unit of the main diode, "A" of
+    the main output, "b" and "B" the replica's, "D" a dummy. Every row starts and ends with
+    a dummy, and all four devices share one centroid in both directions.
+    """
+    name: str
+    device: Mos                 # one unit
+    fingers: int                # fingers a unit
+    ratio: int                  # N, each output over its diode
+    diode_units: int            # units of each diode
+    order: tuple[str, ...]
+    ring: Ring
+    diode_a: str = "mirror"
+    output_a: str = "vdet"
+    diode_b: str = "refmirror"
+    output_b: str = "vref"
+
+    def __post_init__(self):
+        name = f"MirrorPair {self.name}"
+        if not isinstance(self.device, Mos) or not isinstance(self.ring, Ring):
+            raise UnitError(f"{name}: device must be a Mos and ring a Ring")
+        count(name, "fingers", self.fingers)
+        count(name, "ratio", self.ratio)
+        count(name, "diode_units", self.diode_units, least=2)
+        if not isinstance(self.order, tuple) or not self.order or not all(isinstance(r, str) for r in self.order):
+            raise UnitError(f"{name}.order = {self.order!r} is not a tuple of row strings")
+        text = "/".join(self.order)
+        if len({len(row) for row in self.order}) != 1 or set(text) - set(MIRROR_PAIR_KEYS + "/"):
+            raise UnitError(f"{name}.order = {text} needs rows of one length in the letters {MIRROR_PAIR_KEYS}")
+        if any(row[0] != "D" or row[-1] != "D" for row in self.order):
+            raise UnitError(f"{name}.order = {text}: every row must start and end with a dummy")
+        want = {"a": self.diode_units, "A": self.ratio * self.diode_units,
+                "b": self.diode_units, "B": self.ratio * self.diode_units}
+        have = {key: text.count(key) for key in want}
+        if have != want:
+            raise UnitError(f"{name}.order = {text} holds {have}, not {want}")
+        centre = ((len(self.order[0]) - 1) / 2, (len(self.order) - 1) / 2)
+        for key, units in want.items():
+            where = [(j, i) for i, row in enumerate(self.order) for j, c in enumerate(row) if c == key]
+            centroid = (sum(x for x, _ in where) / units, sum(y for _, y in where) / units)
+            if centroid != centre:
+                raise UnitError(f"{name}.order = {text}: the centroid (column, row) of {key} is "
+                                f"({centroid[0]:g}, {centroid[1]:g}), not the array's centre "
+                                f"({centre[0]:g}, {centre[1]:g})")
+
+    @property
+    def supply_net(self) -> str:
+        return self.ring.net
+
+
+@dataclass(frozen=True)
+class PowerDetector:
+    """The 2.4 GHz power detector: a common-source rectifier MN1 through a pfet mirror into
+    an RC filter, a matched replica whose gate sees no RF, and a servo that holds the
+    replica's output at a fraction of VDD by setting the gate bias of both.
+
+    Each matched group is a primitive's description whose nets are the detector's nets.
+    """
+    name: str
+    rectifier: DiffPair         # A: MN1 (gate rfgate), B: MN1' (gate refgate), sources on vss
+    mirrors: MirrorPair         # MP2/MP3 and MP2'/MP3'
+    load: ResArray              # A: Rout (vdet), B: Rout' (vref)
+    filter: CapArray            # Ca: Cf (vdet), Cb: Cf' (vref)
+    coupling: Capacitor         # Cc, rfin to rfgate
+    replica_coupling: Capacitor  # Cc', refgate to vss
+    gate_bias: ResArray         # A: Rb (vbias to rfgate), B: Rb' (vbias to refgate)
+    divider: ResArray           # A: vdd to vtarget, B: vtarget to vss
+    amplifier: DiffPair         # the servo amplifier's pfet pair: A on vtarget, B on vref
+    amplifier_load: Mirror      # its nfet mirror load; the output is vbias
+    current_reference: Mirror   # pfet mirror: the reference diode and the amplifier's tail
+    reference_resistor: Resistor
+    bypass: Capacitor           # Cbyp on vbias
+    rfin: str = "rfin"
+    vdet: str = "vdet"
+    vref: str = "vref"
+    vdd: str = "vdd"
+    vss: str = "vss"
+
+    def __post_init__(self):
+        kinds = {"rectifier": DiffPair, "mirrors": MirrorPair, "load": ResArray, "filter": CapArray,
+                 "coupling": Capacitor, "replica_coupling": Capacitor, "gate_bias": ResArray,
+                 "divider": ResArray, "amplifier": DiffPair, "amplifier_load": Mirror,
+                 "current_reference": Mirror, "reference_resistor": Resistor, "bypass": Capacitor}
+        for field, kind in kinds.items():
+            if not isinstance(getattr(self, field), kind):
+                raise UnitError(f"PowerDetector {self.name}.{field} must be a {kind.__name__}")
+        joins = {
+            "MN1's drain is MP2's diode": (self.rectifier.outn, self.mirrors.diode_a),
+            "MN1''s drain is MP2''s diode": (self.rectifier.outp, self.mirrors.diode_b),
+            "MP3 drives Rout": (self.mirrors.output_a, self.load.pa),
+            "MP3' drives Rout'": (self.mirrors.output_b, self.load.pb),
+            "Cf sits on vdet": (self.filter.top_a, self.vdet),
+            "Cf' sits on vref": (self.filter.top_b, self.vref),
+            "Cc drives MN1's gate": (self.coupling.bottom, self.rectifier.inp),
+            "Cc' holds MN1''s gate": (self.replica_coupling.top, self.rectifier.inn),
+            "Rb feeds MN1's gate": (self.gate_bias.na, self.rectifier.inp),
+            "Rb' feeds MN1''s gate": (self.gate_bias.nb, self.rectifier.inn),
+            "the amplifier senses vref": (self.amplifier.inn, self.vref),
+            "the amplifier drives vbias": (self.amplifier_load.output_net, self.gate_bias.pa),
+        }
+        for what, (one, other) in joins.items():
+            if one != other:
+                raise UnitError(f"PowerDetector {self.name}: {what}, but the nets are {one!r} and {other!r}")
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.rfin, self.vdet, self.vref, self.vdd, self.vss)
+
+    @property
+    def supply_net(self) -> str:
+        return self.vss

@@ -3,7 +3,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..describe import MIM_MODEL, RES_MODEL, CapArray, DiffPair, Mirror, Mos, ResArray, SwitchDevice
+from ..describe import (MIM_MODEL, RES_MODEL, CapArray, Capacitor, DiffPair, Mirror, MirrorPair, Mos,
+                        PowerDetector, ResArray, Resistor, SwitchDevice)
 from ..primitives.resarray import chain, units_of
 
 
@@ -15,96 +16,168 @@ def _um(length_nm: int) -> str:
 
 # W is a device's total width (finger width times nf) in micrometres: the kit's models
 # scale it by 1u themselves.
-def _device(name: str, d: str, g: str, s: str, b: str, mos: Mos, fingers: int) -> str:
-    return f"X{name} {d} {g} {s} {b} {mos.model} w={_um(mos.w.nm * fingers)} l={_um(mos.l.nm)} nf={fingers}"
+def _device(name: str, d: str, g: str, s: str, b: str, mos: Mos, fingers: int, units: int = 1) -> str:
+    line = f"X{name} {d} {g} {s} {b} {mos.model} w={_um(mos.w.nm * fingers)} l={_um(mos.l.nm)} nf={fingers}"
+    return line if units == 1 else f"{line} m={units}"
+
+
+def mirror_devices(cell: Mirror, names=("diode", "out", "dummy")) -> list[str]:
+    rail, body = cell.rail_net, cell.ring.net
+    p = cell.pairs_per_unit
+    diode, out, dummy = names
+    return [
+        f"* match: {diode} {out}",
+        _device(diode, cell.diode_net, cell.diode_net, rail, body, cell.device, 2 * p),
+        _device(out, cell.output_net, cell.diode_net, rail, body, cell.device, 2 * p * cell.ratio),
+        _device(dummy, rail, rail, rail, body, cell.device, 2 * cell.dummies),
+    ]
 
 
 def mirror(cell: Mirror) -> str:
-    rail, body = cell.rail_net, cell.ring.net
-    p = cell.pairs_per_unit
-    lines = [
+    return _subckt(cell, [
         f"* {cell.name}: {cell.device.kind} current mirror 1:{cell.ratio}, row order {''.join(cell.order)},",
         f"* {cell.dummies} dummy finger(s) at each row end; written by tekmatchcell.views.spice",
-        f".subckt {cell.name} {' '.join(cell.ports)}",
-        "* match: diode out",
-        _device("diode", cell.diode_net, cell.diode_net, rail, body, cell.device, 2 * p),
-        _device("out", cell.output_net, cell.diode_net, rail, body, cell.device, 2 * p * cell.ratio),
-        _device("dummy", rail, rail, rail, body, cell.device, 2 * cell.dummies),
-        ".ends",
+    ], mirror_devices(cell))
+
+
+def diffpair_devices(cell: DiffPair, names=("a", "b", "dummy")) -> list[str]:
+    p, body = cell.pairs_per_device, cell.body_net
+    a, b, dummy = names
+    return [
+        f"* match: {a} {b}",
+        _device(a, cell.outn, cell.inp, cell.tail, body, cell.device, 2 * p),
+        _device(b, cell.outp, cell.inn, cell.tail, body, cell.device, 2 * p),
+        _device(dummy, cell.tail, body, cell.tail, body, cell.device, 2 * cell.dummies),
     ]
-    return "\n".join(lines) + "\n"
 
 
 def diffpair(cell: DiffPair) -> str:
-    p, body = cell.pairs_per_device, cell.body_net
-    lines = [
+    return _subckt(cell, [
         f"* {cell.name}: {cell.device.kind} differential pair, row order {''.join(cell.order)},",
         f"* {cell.dummies} dummy finger(s) at each row end; written by tekmatchcell.views.spice",
-        f".subckt {cell.name} {' '.join(cell.ports)}",
-        "* match: a b",
-        _device("a", cell.outn, cell.inp, cell.tail, body, cell.device, 2 * p),
-        _device("b", cell.outp, cell.inn, cell.tail, body, cell.device, 2 * p),
-        _device("dummy", cell.tail, body, cell.tail, body, cell.device, 2 * cell.dummies),
-        ".ends",
-    ]
-    return "\n".join(lines) + "\n"
+    ], diffpair_devices(cell))
+
+
+def resarray_devices(cell: ResArray, names=("Ra", "Rb", "rdummy"), inner: str = "") -> list[str]:
+    """The resistors' units; `inner` prefixes the nodes between units, so that several
+    arrays can share one subcircuit."""
+    w, l, body = _um(cell.w.nm), _um(cell.l.nm), cell.supply_net
+    ports = set(cell.ports)
+    lines, matched = [], []
+    for group, stem in zip(("A", "B"), names):
+        for j, units in enumerate(chain(cell, group), 1):
+            bottom, top = (node if node in ports else inner + node for node in units[1:])
+            matched.append(f"{stem}{j}")
+            lines.append(f"X{stem}{j} {bottom} {top} {body} {RES_MODEL} w={w} l={l}")
+    dummies = sum(1 for unit in units_of(cell) if unit == "D")
+    lines += [f"X{names[2]}{k} {body} {body} {body} {RES_MODEL} w={w} l={l}" for k in range(1, dummies + 1)]
+    return ["* match: " + " ".join(matched)] + lines
 
 
 def resarray(cell: ResArray) -> str:
-    w, l, body = _um(cell.w.nm), _um(cell.l.nm), cell.supply_net
-    model = RES_MODEL
-    lines = [
+    return _subckt(cell, [
         f"* {cell.name}: res_xhigh_po resistors A ({cell.units_a} units) and B ({cell.units_b} units) in series,",
         f"* row order {''.join(cell.order)}, {cell.dummies} dummy unit(s) at each end; written by tekmatchcell.views.spice",
-        f".subckt {cell.name} {' '.join(cell.ports)}",
-    ]
-    names = []
-    for group in ("A", "B"):
-        for j, (_, bottom, top) in enumerate(chain(cell, group), 1):
-            name = f"R{group.lower()}{j}"
-            names.append(name)
-            lines.append(f"X{name} {bottom} {top} {body} {model} w={w} l={l}")
-    lines.insert(3, "* match: " + " ".join(names))
-    dummies = sum(1 for unit in units_of(cell) if unit == "D")
-    lines += [f"Xrdummy{k} {body} {body} {body} {model} w={w} l={l}" for k in range(1, dummies + 1)]
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    ], resarray_devices(cell))
 
 
 def switch(cell: SwitchDevice) -> str:
     res = RES_MODEL
     body, vss = cell.body_node, cell.outer_ring.net
-    lines = [
+    return _subckt(cell, [
         f"* {cell.name}: nfet RF switch device, {cell.fingers} fingers in a deep n-well isolated p-well,",
         "* gate and body fed through res_xhigh_po resistors; written by tekmatchcell.views.spice",
-        f".subckt {cell.name} {' '.join(cell.ports)}",
+    ], [
         "* match: m",
         _device("m", cell.d, cell.gate_node, cell.s, body, cell.device, cell.fingers),
         _device("dummy", cell.s, body, cell.s, body, cell.device, 2 * cell.dummies),
         f"XRgate {cell.gate_node} {cell.g} {vss} {res} w={_um(cell.r_gate_w.nm)} l={_um(cell.r_gate_l.nm)}",
         f"XRbody {body} {cell.b} {vss} {res} w={_um(cell.r_body_w.nm)} l={_um(cell.r_body_l.nm)}",
-        ".ends",
+    ])
+
+
+def mimarray_devices(cell: CapArray, names=("Ca", "Cb", "Cdummy")) -> list[str]:
+    """Ca and Cb, top plate first, `m` units each of w by l. The dummies' top plates are
+    tied to the bottom plate, so each dummy is shorted."""
+    size = f"w={_um(cell.unit_w.nm)} l={_um(cell.unit_l.nm)}"
+    a, b, dummy = names
+    return [
+        f"* match: {a} {b}",
+        f"X{a} {cell.top_a} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
+        f"X{b} {cell.top_b} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
+        f"X{dummy} {cell.bottom} {cell.bottom} {MIM_MODEL} {size} m={cell.dummies}",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def mimarray(cell: CapArray) -> str:
-    """The cell's subcircuit: Ca and Cb, top plate first, `m` units each of w by l. The
-    dummies' top plates are tied to the bottom plate, so each dummy is shorted."""
-    size = f"w={_um(cell.unit_w.nm)} l={_um(cell.unit_l.nm)}"
-    lines = [
+    return _subckt(cell, [
         f"* {cell.name}: two matched {MIM_MODEL} capacitors of {cell.units_per_cap} units each, "
         f"array {'/'.join(cell.order)},",
         f"* {cell.dummies} dummy units with their top plates on {cell.bottom}; "
         "written by tekmatchcell.views.spice",
-        f".subckt {cell.name} {' '.join(cell.ports)}",
-        "* match: Ca Cb",
-        f"XCa {cell.top_a} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
-        f"XCb {cell.top_b} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
-        f"XCdummy {cell.bottom} {cell.bottom} {MIM_MODEL} {size} m={cell.dummies}",
-        ".ends",
+    ], mimarray_devices(cell))
+
+
+def capacitor(cell: Capacitor, name: str) -> str:
+    return (f"X{name} {cell.top} {cell.bottom} {MIM_MODEL} w={_um(cell.unit_w.nm)} "
+            f"l={_um(cell.unit_l.nm)} m={cell.units}")
+
+
+def resistor(cell: Resistor, name: str) -> list[str]:
+    nodes = [cell.n] + [f"{name.lower()}_{k}" for k in range(1, cell.units)] + [cell.p]
+    return [f"X{name}{k + 1} {nodes[k]} {nodes[k + 1]} {cell.body} {RES_MODEL} w={_um(cell.w.nm)} l={_um(cell.l.nm)}"
+            for k in range(cell.units)]
+
+
+def mirror_pair_devices(cell: MirrorPair, names=("MP2", "MP3", "MP2R", "MP3R", "MPdummy")) -> list[str]:
+    """Each device as `m` units of `fingers` fingers. The kit's pfet models choose their bin
+    by the total width, so a narrow unit written as one wide nf device falls in a bin fitted
+    for wide fingers and fails at some corners; m keeps each unit in its own bin."""
+    text = "".join(cell.order)
+    rail, body, n = cell.ring.net, cell.ring.net, cell.fingers
+    diode_a, out_a, diode_b, out_b, dummy = names
+    return [
+        f"* match: {diode_a} {out_a} {diode_b} {out_b}",
+        _device(diode_a, cell.diode_a, cell.diode_a, rail, body, cell.device, n, text.count("a")),
+        _device(out_a, cell.output_a, cell.diode_a, rail, body, cell.device, n, text.count("A")),
+        _device(diode_b, cell.diode_b, cell.diode_b, rail, body, cell.device, n, text.count("b")),
+        _device(out_b, cell.output_b, cell.diode_b, rail, body, cell.device, n, text.count("B")),
+        _device(dummy, rail, rail, rail, body, cell.device, n, text.count("D")),
     ]
-    return "\n".join(lines) + "\n"
+
+
+def power_detector(cell: PowerDetector) -> str:
+    """The detector as one flat subcircuit, one block of lines for each matched group."""
+    lines = [
+        "* rectifier MN1 and its replica MN1'",
+        *diffpair_devices(cell.rectifier, ("MN1", "MN1R", "MNdummy")),
+        "* mirrors MP2/MP3 and MP2'/MP3'",
+        *mirror_pair_devices(cell.mirrors),
+        "* output resistors Rout and Rout'",
+        *resarray_devices(cell.load, ("Rout", "RoutR", "Routdummy"), "rout_"),
+        "* filter capacitors Cf and Cf'",
+        *mimarray_devices(cell.filter, ("Cf", "CfR", "Cfdummy")),
+        "* coupling capacitors Cc and Cc'",
+        capacitor(cell.coupling, "Cc"),
+        capacitor(cell.replica_coupling, "CcR"),
+        "* gate bias resistors Rb and Rb'",
+        *resarray_devices(cell.gate_bias, ("Rb", "RbR", "Rbdummy"), "rb_"),
+        "* servo: target divider, amplifier, its load and tail reference, vbias bypass",
+        *resarray_devices(cell.divider, ("Rtop", "Rbottom", "Rdivdummy"), "divider_"),
+        *diffpair_devices(cell.amplifier, ("MPtarget", "MPsense", "MPampdummy")),
+        *mirror_devices(cell.amplifier_load, ("MNload", "MNout", "MNloaddummy")),
+        *mirror_devices(cell.current_reference, ("MPref", "MPtail", "MPrefdummy")),
+        *resistor(cell.reference_resistor, "Rref"),
+        capacitor(cell.bypass, "Cbyp"),
+    ]
+    return _subckt(cell, [
+        f"* {cell.name}: 2.4 GHz power detector, rectifier, replica and servo bias;",
+        "* written by tekmatchcell.views.spice",
+    ], lines)
+
+
+def _subckt(cell, header: list[str], body: list[str]) -> str:
+    return "\n".join(header + [f".subckt {cell.name} {' '.join(cell.ports)}"] + body + [".ends"]) + "\n"
 
 
 def write(text: str, path: Path) -> None:

@@ -1,0 +1,221 @@
+"""Sizing of the power detector."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, replace
+
+from tekmatchcell.describe import Capacitor, Mos, PowerDetector, Resistor, Ring
+from tekmatchcell.primitives import diffpair, mimarray, mirror, mirrorpair, resarray
+from tekmatchcell.units import Length, nm
+
+from blocks.primitives.sizing import A_VGS_MV_UM, KP_UA_PER_V2
+
+F_RF_HZ = 2.4e9
+VDD_V = 1.8
+SOURCE_OHM = 50.0
+
+# Kit figures used by the sizing (doc/power_detector.rst, "Sizing")
+SHEET_OHM = 2070.0                  # res_xhigh_po at 2 um width, tt, 27 C
+MIM_F_PER_UM2 = 2.0e-15             # cap_mim_m3_1 area capacitance, tt
+MIM_DW_UM = 0.15                    # drawn to electrical width and length
+COX_F_PER_UM2 = 8.0e-15             # 1.8 V gate oxide, for Cg
+RES_MISMATCH_PCT_UM = 4.64          # sigma(dR/R) * sqrt(w l) of res_xhigh_po
+
+# Corner factors of R and C over tt, from the model (doc/power_detector.rst, "Sizing")
+CONDITIONS = [(process, temp) for process in ("tt", "ss", "ff") for temp in (-40, 27, 125)]
+R_FACTOR = {"tt": 1.0, "ss": 1.150, "ff": 0.850}
+C_FACTOR = {"tt": 1.0, "ss": 1.115, "ff": 0.890}
+
+RING = Ring(nm(290), nm(300), "vss")
+NWELL_RING = Ring(nm(290), nm(300), "vdd")
+
+
+@dataclass(frozen=True)
+class Targets:
+    """What the sizing starts from; every size below follows from these."""
+    vq_fraction: float = 1 / 3          # quiescent output over VDD, set by the servo's divider
+    mirror_ratio: int = 4               # MP3 over MP2
+    r_out_ohm: float = 10e3
+    tau_out_s: float = 3e-9             # Rout Cf
+    gate_tau_fraction: float = 0.85     # Rb (Cc + Cg) over Rout Cf
+    l_rectifier_um: float = 0.5
+    gm_id_rectifier: float = 15.0       # 1/V, MN1 at its quiescent current
+    gm_id_diode: float = 3.3            # 1/V, MP2: a large Vsg pulls MN1 toward triode
+    l_diode_um: float = 0.5
+    diode_units: int = 2
+    divider_ohm: float = 250e3
+    amplifier_tail_a: float = 2e-6
+    reference_current_a: float = 5e-6
+    bypass_f: float = 2e-12
+
+
+def rounded(value_um: float, step_nm: int = 5, least_nm: int = 0, up: bool = False) -> Length:
+    steps = value_um * 1000 / step_nm
+    return nm(max(least_nm, step_nm * (math.ceil(steps) if up else round(steps))))
+
+
+def mim_side_um(c_f: float) -> float:
+    """Side of a square cap_mim_m3_1 of capacitance c_f at tt."""
+    return math.sqrt(c_f / MIM_F_PER_UM2) - MIM_DW_UM
+
+
+def mim_f(side: Length, units: int = 1) -> float:
+    return units * MIM_F_PER_UM2 * (side.um + MIM_DW_UM) ** 2
+
+
+@dataclass(frozen=True)
+class Sized:
+    cell: PowerDetector
+    i_q_a: float                 # MN1's quiescent current at tt
+    r_out_ohm: float
+    c_f_f: float
+    c_c_f: float
+    c_g_f: float
+    r_b_ohm: float
+
+
+def size(targets: Targets = Targets()) -> Sized:
+    t = targets
+    vq = t.vq_fraction * VDD_V
+    i_q = vq / (t.mirror_ratio * t.r_out_ohm)
+
+    # MN1: square law at the gm/Id aimed at
+    vov = 2 / t.gm_id_rectifier
+    w_l = 2 * i_q / (KP_UA_PER_V2["nfet"] * 1e-6 * vov ** 2)
+    pairs = 2
+    finger = rounded(w_l * t.l_rectifier_um / (2 * pairs), least_nm=420)
+    rectifier = diffpair.describe("rectifier", Mos("nfet", finger, rounded(t.l_rectifier_um, 10)), pairs, RING)
+    rectifier = _renamed(rectifier, inp="rfgate", inn="refgate", outn="mirror", outp="refmirror", tail="vss")
+
+    # MP2 and MP3: the diode's W/L from its gm/Id, split over its units
+    vov_p = 2 / t.gm_id_diode
+    w_l_p = 2 * i_q / (KP_UA_PER_V2["pfet"] * 1e-6 * vov_p ** 2) / t.diode_units
+    unit_w = max(0.42, w_l_p * t.l_diode_um)
+    unit = Mos("pfet", rounded(unit_w), rounded(unit_w / w_l_p, 10))
+    mirrors = mirrorpair.describe("mirrors", unit, 1, t.mirror_ratio, t.diode_units, NWELL_RING,
+                                  ("mirror", "vdet", "refmirror", "vref"))
+
+    # Rout and Rout': two units each, ABBA
+    r_unit = t.r_out_ohm / 2
+    load = resarray.describe("load", nm(2000), rounded(r_unit / SHEET_OHM * 2), 2, 2, RING)
+    load = _renamed(load, pa="vdet", na="vss", pb="vref", nb="vss")
+
+    # Cf and Cf': Rout Cf = tau_out
+    c_f = t.tau_out_s / t.r_out_ohm
+    cf_side = rounded(mim_side_um(c_f / 4))
+    filt = mimarray.describe("filter", cf_side, cf_side, 4, RING)
+    filt = _renamed(filt, top_a="vdet", top_b="vref", bottom="vss")
+
+    # Cc: its reactance at 2.4 GHz no more than the source's 50 ohm
+    c_c = 1 / (2 * math.pi * F_RF_HZ * SOURCE_OHM)
+    cc_side = rounded(mim_side_um(c_c), up=True)
+    coupling = Capacitor("coupling", cc_side, cc_side, 1, "rfin", "rfgate")
+    replica_coupling = Capacitor("replica_coupling", cc_side, cc_side, 1, "refgate", "vss")
+
+    # Rb and Rb': Rb (Cc + Cg) a fraction of Rout Cf
+    c_g = COX_F_PER_UM2 * rectifier.device.w.um * 2 * pairs * rectifier.device.l.um
+    r_b = t.gate_tau_fraction * t.tau_out_s / (mim_f(cc_side) + c_g)
+    gate_bias = resarray.describe("gate_bias", nm(2000), rounded(r_b / 2 / SHEET_OHM * 2), 2, 2, RING)
+    gate_bias = _renamed(gate_bias, pa="vbias", na="rfgate", pb="vbias", nb="refgate")
+
+    # Servo: divider to vtarget, pfet pair, nfet load, pfet tail from a resistor reference
+    share = round(3 * t.vq_fraction)
+    units_top, units_bottom = 4 * (3 - share), 4 * share
+    divider_unit = t.divider_ohm / (units_top + units_bottom)
+    divider = resarray.describe("divider", nm(1000), rounded(divider_unit / SHEET_OHM), units_top, units_bottom, RING)
+    divider = _renamed(divider, pa="vdd", na="vtarget", pb="vtarget", nb="vss")
+    amplifier = diffpair.describe("amplifier", Mos("pfet", nm(2000), nm(1000)), 2, NWELL_RING)
+    amplifier = _renamed(amplifier, inp="vtarget", inn="vref", outn="ota", outp="vbias", tail="tail")
+    amplifier_load = mirror.describe("amplifier_load", Mos("nfet", nm(1000), nm(2000)), 1, RING)
+    amplifier_load = _renamed(amplifier_load, diode_net="ota", output_net="vbias")
+    current_reference = mirror.describe("current_reference", Mos("pfet", nm(2000), nm(1000)), 1, NWELL_RING)
+    current_reference = _renamed(current_reference, diode_net="pbias", output_net="tail")
+    r_ref = (VDD_V - 0.9) / t.reference_current_a
+    reference_resistor = Resistor("reference_resistor", nm(1000), nm(40000), max(1, round(r_ref / (40 * SHEET_OHM))),
+                                  "pbias", "vss", "vss")
+    byp_side = rounded(mim_side_um(t.bypass_f))
+    bypass = Capacitor("bypass", byp_side, byp_side, 1, "vbias", "vss")
+
+    cell = PowerDetector("power_detector", rectifier, mirrors, load, filt, coupling, replica_coupling,
+                         gate_bias, divider, amplifier, amplifier_load, current_reference,
+                         reference_resistor, bypass)
+    return Sized(cell, i_q, 2 * SHEET_OHM * load.l.um / load.w.um, 4 * mim_f(cf_side), mim_f(cc_side), c_g,
+                 2 * SHEET_OHM * gate_bias.l.um / gate_bias.w.um)
+
+
+def _renamed(cell, **nets):
+    return replace(cell, **nets)
+
+
+@dataclass(frozen=True)
+class Predicted:
+    """The sizing's estimates at one condition."""
+    process: str
+    temp: float
+    vq_v: float
+    tau_out_s: float
+    tau_gate_s: float
+    power_w: float
+    sigma_offset_v: float
+    faulted_offset_v: float      # abs(0.1 Vq) + 3 sigma, one replica pfet 10 % wider
+
+
+def sigma_parts(sized: Sized, targets: Targets = Targets()) -> dict[str, float]:
+    """Relative current mismatch of main against replica, one sigma, by group."""
+    c = sized.cell
+    rect = c.rectifier.device
+    area_n = rect.w.um * rect.l.um * 2 * c.rectifier.pairs_per_device
+    unit = c.mirrors.device
+    area_diode = unit.w.um * unit.l.um * c.mirrors.diode_units
+    area_output = area_diode * c.mirrors.ratio
+    area_r = c.load.w.um * c.load.l.um * c.load.units_a
+    return {
+        "MN1": targets.gm_id_rectifier * A_VGS_MV_UM["nfet"] * 1e-3 * math.sqrt(2 / area_n),
+        "MP2": targets.gm_id_diode * A_VGS_MV_UM["pfet"] * 1e-3 * math.sqrt(2 / area_diode),
+        "MP3": targets.gm_id_diode * A_VGS_MV_UM["pfet"] * 1e-3 * math.sqrt(2 / area_output),
+        "Rout": RES_MISMATCH_PCT_UM / 100 * math.sqrt(2 / area_r),
+    }
+
+
+def tau_max_s(sized: Sized) -> float:
+    """The slowest time constant, Rout Cf or Rb (Cc + Cg), at ss with high R and C."""
+    r, c = R_FACTOR["ss"], C_FACTOR["ss"]
+    return max(r * sized.r_out_ohm * c * sized.c_f_f, r * sized.r_b_ohm * (c * sized.c_c_f + sized.c_g_f))
+
+
+def point_cycles(sized: Sized) -> int:
+    """RF cycles of one sweep point: ten tau_max to settle, then the 20-cycle window."""
+    return math.ceil(10 * tau_max_s(sized) * F_RF_HZ) + 20
+
+
+def predict(sized: Sized, targets: Targets = Targets()) -> list[Predicted]:
+    sigma = VDD_V * targets.vq_fraction * math.sqrt(sum(s * s for s in sigma_parts(sized, targets).values()))
+    rows = []
+    for process, temp in CONDITIONS:
+        r, c = R_FACTOR[process], C_FACTOR[process]
+        vq = targets.vq_fraction * VDD_V
+        i_branch = vq / (targets.mirror_ratio * sized.r_out_ohm * r) * (1 + targets.mirror_ratio)
+        i_total = 2 * i_branch + VDD_V / (targets.divider_ohm * r) + targets.amplifier_tail_a + targets.reference_current_a
+        rows.append(Predicted(process, temp, vq, r * sized.r_out_ohm * c * sized.c_f_f,
+                              r * sized.r_b_ohm * (c * sized.c_c_f + sized.c_g_f), VDD_V * i_total,
+                              sigma, abs(0.1 * vq) + 3 * sigma))
+    return rows
+
+
+SIZED = size()
+CELL = SIZED.cell
+
+if __name__ == "__main__":
+    s, c = SIZED, SIZED.cell
+    print(f"MN1, MN1': {c.rectifier.device.w.um * 2 * c.rectifier.pairs_per_device:g} um of "
+          f"{c.rectifier.device.l.um:g} um, quiescent {s.i_q_a * 1e6:.2f} uA at tt")
+    print(f"mirror units: {c.mirrors.device.w.um:g} / {c.mirrors.device.l.um:g} um, order {'/'.join(c.mirrors.order)}")
+    print(f"Rout {s.r_out_ohm / 1e3:.2f} kohm, Cf {s.c_f_f * 1e15:.0f} fF, Cc {s.c_c_f * 1e15:.0f} fF, "
+          f"Cg {s.c_g_f * 1e15:.1f} fF, Rb {s.r_b_ohm / 1e3:.2f} kohm")
+    print(f"tau_max = {tau_max_s(s) * 1e9:.2f} ns, point_cycles = {point_cycles(s)}")
+    parts = sigma_parts(s)
+    print("sigma of the relative current mismatch: " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in parts.items()))
+    print(f"{'condition':>12} {'Vq, V':>7} {'tau_out':>8} {'tau_gate':>8} {'power':>8} {'sigma':>8} {'faulted':>8}")
+    for p in predict(s):
+        print(f"{p.process:>6} {p.temp:>4g} C {p.vq_v:7.3f} {p.tau_out_s * 1e9:6.2f}ns {p.tau_gate_s * 1e9:6.2f}ns "
+              f"{p.power_w * 1e3:6.3f}mW {p.sigma_offset_v * 1e3:6.1f}mV {p.faulted_offset_v * 1e3:6.1f}mV")
