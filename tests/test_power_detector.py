@@ -105,3 +105,25 @@ def test_hand_calculation_of_the_output_time_constant():
     assert s.r_out_ohm == pytest.approx(9998.1, rel=1e-4)
     assert s.c_f_f == pytest.approx(300.1e-15, rel=1e-3)
     assert s.r_out_ohm * s.c_f_f == pytest.approx(3.0e-9, rel=2e-3)
+
+
+def own_row(name: str) -> dict:
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "detector.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+@pytest.mark.parametrize("row, which", [("offset_vref", 0), ("startup_vref", 0),
+                                        ("offset_supply", 1), ("startup_supply", 1)])
+def test_bias_rows_hold_the_sizing_bounds(row, which):
+    low, high = sizing.bias_bounds(sizing.SIZED)[which]
+    bounds = own_row(row)
+    digits = 2 if which == 0 else 1
+    assert (bounds["min"], bounds["max"]) == (round(low, digits), round(high, digits))
+
+
+def test_a_dead_bias_falls_outside_the_bias_rows():
+    # RF off with the servo's amplifier dead: vbias sinks to 0 V, both branches carry no
+    # current, Vref is 0 V and only the divider and the reference draw, about 13 uA.
+    (vref_low, _), (supply_low, _) = sizing.bias_bounds(sizing.SIZED)
+    assert 0.0 < vref_low and 13.0 < supply_low

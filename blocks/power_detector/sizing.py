@@ -202,6 +202,15 @@ def predict(sized: Sized, targets: Targets = Targets()) -> list[Predicted]:
     return rows
 
 
+def bias_bounds(sized: Sized, targets: Targets = Targets()) -> tuple[tuple[float, float], tuple[float, float]]:
+    """Bounds of Vref (V) and of the supply current (uA) of a working bias with RF off, at
+    any condition and sample. A dead or starved bias puts Vref near 0 V, or the current
+    far below the quiescent draw of both branches."""
+    vq = targets.vq_fraction * VDD_V
+    currents = [p.power_w / VDD_V * 1e6 for p in predict(sized, targets)]
+    return (0.9 * vq, 1.1 * vq), (0.5 * min(currents), 1.5 * max(currents))
+
+
 SIZED = size()
 CELL = SIZED.cell
 
@@ -215,6 +224,8 @@ if __name__ == "__main__":
     print(f"tau_max = {tau_max_s(s) * 1e9:.2f} ns, point_cycles = {point_cycles(s)}")
     parts = sigma_parts(s)
     print("sigma of the relative current mismatch: " + ", ".join(f"{k} {100 * v:.2f} %" for k, v in parts.items()))
+    (vref_low, vref_high), (supply_low, supply_high) = bias_bounds(s)
+    print(f"bias bounds: vref {vref_low:.3f} ... {vref_high:.3f} V, supply {supply_low:.1f} ... {supply_high:.1f} uA")
     print(f"{'condition':>12} {'Vq, V':>7} {'tau_out':>8} {'tau_gate':>8} {'power':>8} {'sigma':>8} {'faulted':>8}")
     for p in predict(s):
         print(f"{p.process:>6} {p.temp:>4g} C {p.vq_v:7.3f} {p.tau_out_s * 1e9:6.2f}ns {p.tau_gate_s * 1e9:6.2f}ns "
