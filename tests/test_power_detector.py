@@ -123,7 +123,8 @@ def test_bias_rows_hold_the_sizing_bounds(row, which):
 
 
 def test_a_dead_bias_falls_outside_the_bias_rows():
-    # RF off with the servo's amplifier dead: vbias sinks to 0 V, both branches carry no
-    # current, Vref is 0 V and only the divider and the reference draw, about 13 uA.
+    # The fault bias_dead (tests/faults/bias_dead.patch) put Vref at 1.3 to 4.4 mV and
+    # the supply at 6.6 to 12.6 uA in operating points of the schematic with the RF off,
+    # at tt, 27 C and at ss and ff, -40 and 125 C: far outside a working bias's bounds.
     (vref_low, _), (supply_low, _) = sizing.bias_bounds(sizing.SIZED)
-    assert 0.0 < vref_low and 13.0 < supply_low
+    assert 4.4e-3 < vref_low and 12.6 < supply_low

@@ -119,8 +119,10 @@ def size(targets: Targets = Targets()) -> Sized:
     gate_bias = _renamed(gate_bias, pa="vbias", na="rfgate", pb="vbias", nb="refgate")
 
     # Servo: divider to vtarget, pfet pair, nfet load, pfet tail from a resistor reference
+    # Few units: every res_xhigh_po unit costs the transient benches two nodes and a
+    # voltage-dependent body
     share = round(3 * t.vq_fraction)
-    units_top, units_bottom = 4 * (3 - share), 4 * share
+    units_top, units_bottom = 3 - share, share
     divider_unit = t.divider_ohm / (units_top + units_bottom)
     divider = resarray.describe("divider", nm(1000), rounded(divider_unit / SHEET_OHM), units_top, units_bottom, RING)
     divider = _renamed(divider, pa="vdd", na="vtarget", pb="vtarget", nb="vss")
@@ -131,8 +133,7 @@ def size(targets: Targets = Targets()) -> Sized:
     current_reference = mirror.describe("current_reference", Mos("pfet", nm(2000), nm(1000)), 1, NWELL_RING)
     current_reference = _renamed(current_reference, diode_net="pbias", output_net="tail")
     r_ref = (VDD_V - 0.9) / t.reference_current_a
-    reference_resistor = Resistor("reference_resistor", nm(1000), nm(40000), max(1, round(r_ref / (40 * SHEET_OHM))),
-                                  "pbias", "vss", "vss")
+    reference_resistor = Resistor("reference_resistor", nm(1000), rounded(r_ref / SHEET_OHM), 1, "pbias", "vss", "vss")
     byp_side = rounded(mim_side_um(t.bypass_f))
     bypass = Capacitor("bypass", byp_side, byp_side, 1, "vbias", "vss")
 

@@ -38,21 +38,12 @@ XRbR2 vbias rb_b_1 vss sky130_fd_pr__res_xhigh_po w=2 l=0.92
 XRbdummy1 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=0.92
 XRbdummy2 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=0.92
 * servo: target divider, amplifier, its load and tail reference, vbias bypass
-* match: Rtop1 Rtop2 Rtop3 Rtop4 Rtop5 Rtop6 Rtop7 Rtop8 Rbottom1 Rbottom2 Rbottom3 Rbottom4
-XRtop1 vtarget divider_a_1 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRtop2 divider_a_2 divider_a_1 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRtop3 divider_a_2 divider_a_3 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRtop4 divider_a_4 divider_a_3 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRtop5 divider_a_4 divider_a_5 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRtop6 divider_a_6 divider_a_5 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRtop7 divider_a_6 divider_a_7 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRtop8 vdd divider_a_7 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRbottom1 vss divider_b_1 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRbottom2 divider_b_2 divider_b_1 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRbottom3 divider_b_2 divider_b_3 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRbottom4 vtarget divider_b_3 vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRdivdummy1 vss vss vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
-XRdivdummy2 vss vss vss sky130_fd_pr__res_xhigh_po w=1 l=10.065
+* match: Rtop1 Rtop2 Rbottom1
+XRtop1 vtarget divider_a_1 vss sky130_fd_pr__res_xhigh_po w=1 l=40.26
+XRtop2 vdd divider_a_1 vss sky130_fd_pr__res_xhigh_po w=1 l=40.26
+XRbottom1 vss vtarget vss sky130_fd_pr__res_xhigh_po w=1 l=40.26
+XRdivdummy1 vss vss vss sky130_fd_pr__res_xhigh_po w=1 l=40.26
+XRdivdummy2 vss vss vss sky130_fd_pr__res_xhigh_po w=1 l=40.26
 * match: MPtarget MPsense
 XMPtarget ota vtarget tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
 XMPsense vbias vref tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
@@ -65,7 +56,6 @@ XMNloaddummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
 XMPref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
 XMPtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
 XMPrefdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2
-XRref1 vss rref_1 vss sky130_fd_pr__res_xhigh_po w=1 l=40
-XRref2 rref_1 pbias vss sky130_fd_pr__res_xhigh_po w=1 l=40
+XRref1 vss pbias vss sky130_fd_pr__res_xhigh_po w=1 l=86.955
 XCbyp vbias vss sky130_fd_pr__cap_mim_m3_1 w=31.475 l=31.475 m=1
 .ends
