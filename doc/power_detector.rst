@@ -138,4 +138,83 @@ abs(0.1 Vq) + 3 sigma. It also gives the bounds that a working bias keeps with t
 Vref within 10 % of Vq, and the supply current within half the least and one and a half
 times the greatest quiescent draw that it predicts.
 
+How the figures are measured
+----------------------------
+
+The specification's rows are in ``signoff/detector.limits.toml``, and the benches that
+measure them are in ``benches/``. The same code computes every figure at every condition.
+The conditions are tt, ss with high R and C, and ff with low R and C, each at -40, 27 and
+125 C, at 1.8 V.
+
+Input
+  A 50 ohm source drives ``rfin`` at 2.4 GHz. Pin is the source's available power, stepped
+  from -30 to +5 dBm in 1 dB steps within one transient, so the source's EMF has a peak of
+  sqrt(8 x 50 ohm x Pin). The input is a high-impedance tap, so the gate sees up to the
+  EMF. The ``loaded`` bench repeats the sweep with ``rfin`` also loaded by 50 ohm, as a tap
+  on a terminated line, and its Pin is the power in that load. Its rows are stretch targets.
+
+Output
+  y = Vdet - Vref, each the mean over the last 20 RF cycles of a point. Every point lasts
+  a whole number of RF cycles, ten tau_max plus the 20 cycles of the window. A point is
+  settled when y over its last window and y over a window that ends 3 tau_max earlier
+  differ by at most 0.2 % of abs(y) plus 10 uV. An unsettled point voids every window that
+  holds it, and the bench prints their count.
+
+Log error
+  At a point, 20 log10(1 + abs((Videal - y) / Videal)), the thesis's equation (2-1), where
+  Videal is the least-squares line of y against Pin in dBm over a window of consecutive
+  points. A window qualifies when its line stays positive and every log error in it is at
+  most 1 dB. Each edge of a qualifying window is moved outwards, with the line held, to
+  where the log error crosses 1 dB before the next point, by linear interpolation.
+
+``log_error_db``
+  The largest log error over the fixed window -18 to 0 dBm, with the line fitted over that
+  window.
+
+``dr_db``
+  The width of the widest qualifying window.
+
+``mdp_dbm``
+  The lowest lower edge of any qualifying window at least 18 dB wide. With no such window
+  the bench prints no value, and the row fails.
+
+Offset allowance
+  ``log_error_db``, ``dr_db`` and ``mdp_dbm`` are each computed on y, on y + 6 mV and on
+  y - 6 mV, and the worst of the three is reported. They hold for every part that meets
+  the offset row.
+
+``power_mw``
+  The largest supply power over the sweep, VDD times the mean supply current of a point.
+
+``offset_mv``
+  Vdet - Vref with the RF source off, in each of 40 fixed-seed mismatch samples, judged as
+  the mean plus and minus three sigma. Each sample starts from a supply ramp. The bench also
+  prints Vref and the supply current, and two own rows hold them inside the sizing code's
+  bounds, since a dead bias reads as a perfect offset.
+
+``slope_mv_per_db``
+  The slope of the line of the -18 to 0 dBm window.
+
+``settle_ns``
+  The RF switches from off to 0 dBm and back. The figure is the larger of the 10 to 90 %
+  rise and the 90 to 10 % fall of y.
+
+Every sweep figure is measured twice. ngspice computes it in the deck's control block and
+prints ``NAME_meas``, and ``benches/detector_post.py`` computes it with numpy from the
+vectors that the deck writes, with ``tekmatchcell.measure.detector``, and prints ``NAME``.
+The locked rows read the numpy figures. Two own rows hold the largest point-by-point
+difference of the two paths, 0.05 mV on y and 0.05 dB on the log error.
+
+A third own row checks the low-power end against the SDLA paper's equation (5),
+V_O = (1/2) R_L K (1 - G)^2 V_m^2 with G = 0 for the common-source rectifier. K is taken so
+that the mean current rise is (1/4) (dgm/dVgs) V_m^2, with dgm/dVgs from small DC gate
+steps of a copy of MN1 at MN1's own operating point, V_m the simulated gate amplitude, and
+M Rout taken as Vq over MN1's quiescent current. The bench prints ``squarelaw_ratio``, the
+measured y over the predicted one at Pin up to -24 dBm, held within 0.7 to 1.4 at tt. A
+factor of 2 or a swapped sense fails it. (The form gm^2 / (4 Id) for K holds in strong
+inversion only, and is off by 2 in weak inversion; doc/design_review.rst, row S1.)
+
+A ``startup`` bench ramps VDD from 0 V at each corner with the RF off, and two own rows hold
+Vref and the supply current at its end inside the same bounds.
+
 RESULTS

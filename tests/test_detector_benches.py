@@ -1,0 +1,219 @@
+"""Tests of the power detector benches' post script."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+POST = ROOT / "benches" / "detector_post.py"
+
+# The fixture tables, named as the decks write them. The sweep case has 36 points of 30 ns
+# with a 1 ns "RF period" and tau_max of 1 ns; y = 15 mV/dB * (Pin + 31 dBm), exactly
+# linear; the supply draws 100 uA + 1 uA per point; at Pin <= -24 dBm the gate swings
+# with the amplitude that makes y 0.9 times the square-law prediction.
+SWEEP_TABLES = ("detector_sweep.txt", "detector_points.txt", "detector_window.txt", "detector_rectifier.txt")
+STEP_TABLES = ("detector_step.txt", "detector_step_schedule.txt")
+
+
+def _case(folder: Path, tables: tuple[str, ...], log: str = "") -> Path:
+    for name in tables:
+        shutil.copy(CASES / name, folder / name)
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def _post(folder: Path, bench: str, vdd: str = "1.8") -> subprocess.CompletedProcess:
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    return subprocess.run([sys.executable, str(POST), bench], capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def _figures(done: subprocess.CompletedProcess) -> dict[str, str]:
+    assert done.returncode == 0, done.stderr
+    return dict(line.split(" = ") for line in done.stdout.splitlines())
+
+
+def _rewrite_y(path: Path, change) -> None:
+    """Replace Vdet in a sweep trace by Vref + change(time, y)."""
+    rows = []
+    for line in path.read_text().splitlines():
+        words = [float(word) for word in line.split()]
+        words[1] = words[3] + change(words[0], words[1] - words[3])
+        rows.append(" ".join(f"{word: .10e}" for word in words))
+    path.write_text("\n".join(rows) + "\n")
+
+
+# Sweep
+
+@pytest.mark.parametrize("bench", ["sweep", "loaded"])
+def test_sweep_figures_of_a_linear_response(tmp_path, bench):
+    print(f"post {bench} on the linear fixture")
+    figures = _figures(_post(_case(tmp_path, SWEEP_TABLES), bench))
+    assert float(figures["log_error_db"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures["dr_db"]) == pytest.approx(35.0)
+    assert float(figures["mdp_dbm"]) == pytest.approx(-30.0)
+    assert float(figures["slope_mv_per_db"]) == pytest.approx(15.0)
+    assert figures["unsettled"] == "0"
+
+
+def test_power_by_hand(tmp_path):
+    # by hand: the largest mean current is 100 uA + 35 * 1 uA = 135 uA, at +5 dBm;
+    # 1.8 V * 135 uA = 0.243 mW
+    figures = _figures(_post(_case(tmp_path, SWEEP_TABLES), "sweep"))
+    assert float(figures["power_mw"]) == pytest.approx(0.243, rel=1e-9)
+
+
+def test_squarelaw_ratio_by_hand(tmp_path):
+    # by hand at -30 dBm: Iq = 15 uA and Vq = 0.6 V give M Rout = 40 kohm;
+    # d2Id/dVgs2 = (14.515625 - 2 * 15 + 15.515625) uA / (5 mV)^2 = 1.25e-3 A/V^2;
+    # Vm = 36.515 mV gives 40e3 * 0.25 * 1.25e-3 * Vm^2 = 16.667 mV against y = 15 mV: 0.9.
+    # Every point at or below -24 dBm has the same ratio, so the least-squares one is 0.9.
+    figures = _figures(_post(_case(tmp_path, SWEEP_TABLES), "sweep"))
+    assert float(figures["squarelaw_ratio"]) == pytest.approx(0.9, rel=1e-6)
+
+
+def test_a_doubled_curvature_halves_the_squarelaw_ratio(tmp_path):
+    folder = _case(tmp_path, SWEEP_TABLES)
+    table = folder / "detector_rectifier.txt"
+    rows = [[float(word) for word in line.split()] for line in table.read_text().splitlines()]
+    for row, change in zip(rows, (1.5625e-8, 0.0, 1.5625e-8)):
+        row[1] += change
+    table.write_text("\n".join(" ".join(f"{word: .10e}" for word in row) for row in rows) + "\n")
+    assert float(_figures(_post(folder, "sweep"))["squarelaw_ratio"]) == pytest.approx(0.45, rel=1e-6)
+
+
+def test_the_two_paths_are_compared_point_by_point(tmp_path):
+    # the fixture's meas column is 0.02 mV high at -10 dBm, and its log error 0.01 dB high
+    # at -5 dBm
+    figures = _figures(_post(_case(tmp_path, SWEEP_TABLES), "sweep"))
+    assert float(figures["y_twice_mv"]) == pytest.approx(0.02, rel=1e-6)
+    assert float(figures["log_error_twice_db"]) == pytest.approx(0.01, rel=1e-6)
+
+
+def test_an_unsettled_point_is_counted_and_voids_its_windows(tmp_path):
+    # y starts 10 mV high and reaches its level at 10 ns: the early window of the first
+    # point (7 to 27 ns) is 0.225 mV above its late one (10 to 30 ns)
+    folder = _case(tmp_path, SWEEP_TABLES)
+    _rewrite_y(folder / "detector_sweep.txt", lambda time, y: y + 10e-3 if time == 0 else y)
+    figures = _figures(_post(folder, "sweep"))
+    assert figures["unsettled"] == "1"
+    assert float(figures["dr_db"]) == pytest.approx(34.0)
+    assert float(figures["mdp_dbm"]) == pytest.approx(-29.0)
+
+
+def test_no_wide_window_prints_no_mdp(tmp_path):
+    # every other point 30 % high: no window of three or more points stays within 1 dB
+    folder = _case(tmp_path, SWEEP_TABLES)
+    _rewrite_y(folder / "detector_sweep.txt", lambda time, y: y * (1.3 if int(time / 30e-9) % 2 else 1.0))
+    figures = _figures(_post(folder, "sweep"))
+    assert figures["mdp_dbm"] == "none"
+    assert float(figures["dr_db"]) < 18.0
+
+
+@pytest.mark.parametrize("missing", SWEEP_TABLES)
+def test_a_missing_sweep_table_fails(tmp_path, missing):
+    folder = _case(tmp_path, SWEEP_TABLES)
+    (folder / missing).unlink()
+    done = _post(folder, "sweep")
+    assert done.returncode != 0
+    assert "no such wrdata file" in done.stderr and " = " not in done.stdout
+
+
+@pytest.mark.parametrize("table, garble, message", [
+    ("detector_sweep.txt", lambda text: text.replace("6.0000000000e-01", "abc", 1), "not a row of numbers"),
+    ("detector_points.txt", lambda text: text.split("\n", 1)[1], "35 points"),
+    ("detector_window.txt", lambda text: text.replace("\n", " 1.0\n", 1), "columns"),
+    ("detector_window.txt", lambda text: text.split("\n", 1)[1], "fixed window"),
+    ("detector_rectifier.txt", lambda text: text.split("\n", 1)[1], "3 expected"),
+])
+def test_a_garbled_sweep_table_fails(tmp_path, table, garble, message):
+    folder = _case(tmp_path, SWEEP_TABLES)
+    path = folder / table
+    path.write_text(garble(path.read_text()))
+    done = _post(folder, "sweep")
+    assert done.returncode != 0
+    assert message in done.stderr and " = " not in done.stdout
+
+
+def test_a_supply_that_is_not_a_number_fails(tmp_path):
+    done = _post(_case(tmp_path, SWEEP_TABLES), "sweep", vdd="")
+    assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr
+
+
+# Offset
+
+def test_offset_and_its_difference_from_meas(tmp_path):
+    # by hand, at the end of the ramp's transient: 1000 * (0.6015 - 0.6) = 1.5 mV
+    figures = _figures(_post(_case(tmp_path, ("detector_offset.txt",), "offset_mv_meas = 1.5001\n"), "offset"))
+    assert float(figures["offset_mv"]) == pytest.approx(1.5, abs=1e-9)
+    assert float(figures["offset_twice_mv"]) == pytest.approx(1e-4, abs=1e-9)
+
+
+def test_a_garbled_offset_table_fails(tmp_path):
+    folder = _case(tmp_path, ("detector_offset.txt",), "offset_mv_meas = 1.5\n")
+    (folder / "detector_offset.txt").write_text(" 3.0e-06  6.015e-01  3.0e-06\n")
+    done = _post(folder, "offset")
+    assert done.returncode != 0 and "columns" in done.stderr
+
+
+def test_an_offset_table_of_one_row_fails(tmp_path):
+    folder = _case(tmp_path, ("detector_offset.txt",), "offset_mv_meas = 1.5\n")
+    (folder / "detector_offset.txt").write_text(" 3.0e-06  6.015e-01  3.0e-06  6.0e-01\n")
+    done = _post(folder, "offset")
+    assert done.returncode != 0 and "not a transient" in done.stderr
+
+
+def test_offset_without_the_meas_line_fails(tmp_path):
+    done = _post(_case(tmp_path, ("detector_offset.txt",), "nothing\n"), "offset")
+    assert done.returncode != 0 and "offset_mv_meas" in done.stderr
+
+
+# Step
+
+def test_settling_by_hand(tmp_path):
+    # by hand: y ramps 0 to 0.3 V over 10 ns from 50 ns and back over 15 ns from 150 ns.
+    # The one-period running mean delays a ramp by half a period and keeps its slope, so
+    # the 10-90 % times are 0.8 * 10 = 8 ns and 0.8 * 15 = 12 ns: 12 ns.
+    figures = _figures(_post(_case(tmp_path, STEP_TABLES, "settle_ns_meas = 12.0001\n"), "step"))
+    assert float(figures["settle_ns"]) == pytest.approx(12.0, abs=1e-9)
+    assert float(figures["settle_twice_ns"]) == pytest.approx(1e-4, abs=1e-9)
+
+
+def test_a_garbled_step_schedule_fails(tmp_path):
+    folder = _case(tmp_path, STEP_TABLES, "settle_ns_meas = 12\n")
+    (folder / "detector_step_schedule.txt").write_text("0 5e-8 0 1.5e-7\n")
+    done = _post(folder, "step")
+    assert done.returncode != 0 and "columns" in done.stderr
+
+
+def test_an_unknown_bench_is_refused(tmp_path):
+    done = _post(tmp_path, "nobench")
+    assert done.returncode == 2 and "usage" in done.stderr
+
+
+def test_fixtures_come_from_their_generator(tmp_path):
+    print("rewrite the fixture tables and compare them with the committed ones")
+    subprocess.run([sys.executable, str(CASES / "make_detector_fixtures.py"), str(tmp_path)], check=True)
+    for table in SWEEP_TABLES + STEP_TABLES + ("detector_offset.txt",):
+        assert (tmp_path / table).read_bytes() == (CASES / table).read_bytes(), table
+
+
+def test_sweep_deck_follows_the_sizing():
+    print("point length, tau_max and the rectifier's size in the deck against the sizing code")
+    import re
+    sys.path.insert(0, str(ROOT))
+    from blocks.power_detector import sizing
+    deck = (ROOT / "benches" / "detector_sweep_common.sp").read_text()
+    params = dict(re.findall(r"(\w+)=([\w.]+)", " ".join(line for line in deck.splitlines() if line.startswith(".param"))))
+    assert int(params["point_cycles"]) == sizing.point_cycles(sizing.SIZED)
+    assert float(params["tau_max"].rstrip("n")) == pytest.approx(sizing.tau_max_s(sizing.SIZED) * 1e9, abs=5e-3)
+    rectifier = sizing.CELL.rectifier
+    fingers = 2 * rectifier.pairs_per_device
+    assert float(params["rect_w"]) == pytest.approx(rectifier.device.w.um * fingers)
+    assert float(params["rect_l"]) == pytest.approx(rectifier.device.l.um)
+    assert int(params["rect_nf"]) == fingers
