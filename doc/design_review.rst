@@ -28,7 +28,10 @@ from the project's designs, except where the last column names a project run.
        process, supply and temperature, with start-up, fed from VDD alone. VBIAS has a MIM
        bypass and the replica its own gate resistor. The sizing code runs at all nine
        conditions before layout.
-     - Not built. Open rows ``detector:spec:log_error`` and
+     - The servo bias of the first design (doc/power_detector.rst), run at the nine
+       conditions on the schematic in issue 9. Own rows ``startup_vref`` and
+       ``startup_supply`` and the fault ``bias_dead``. The hot corners still miss:
+       ``detector:spec:log_error/schematic``, and the crossings,
        ``unbuilt:run:crossings_power_detector``.
    * - O2
      - At ss, 125 C the fixed -18 to 0 dBm window qualifies (0.91 dB), but the widest
@@ -37,15 +40,18 @@ from the project's designs, except where the last column names a project run.
      - medium
      - ``mdp_dbm`` is the lowest lower end of any qualifying window at least 18 dB wide.
        ``dr_db`` stays the width of the widest window.
-     - Not built. Open row ``detector:spec:mdp``.
+     - ``mdp_dbm`` in ``tekmatchcell.measure.detector``, with tests of the lowest mdp in both
+       orders (``tests/test_detector_measure.py``), and the sweep bench at nine conditions.
+       The first design misses it hot: ``detector:spec:mdp/schematic``.
    * - O3
      - At ss, 125 C with y(-18 dBm) = 10.8 mV, equation (2-1) gives 0.91 dB nominal,
        1.29 dB with a -3 mV offset, 2.20 dB with -6 mV and 0.57 dB with +6 mV.
      - high
      - Log error, range and mdp are each the worst over y, y + 6 mV and y - 6 mV, so they
        hold for every part that meets the offset row.
-     - Not built. Open rows ``detector:spec:log_error``, ``detector:spec:dynamic_range`` and
-       ``detector:spec:mdp``.
+     - ``sweep_figures`` takes the worst of y, y + 6 mV and y - 6 mV, with tests in which each
+       of the three decides (``tests/test_detector_measure.py``). The sweep bench prints the
+       figures so computed at nine conditions.
    * - O4
      - An unterminated 50 ohm source puts twice the line voltage on the high-impedance
        input. At tt the window moves from -19 to +3 dBm (unterminated) to about -13 to
@@ -55,7 +61,8 @@ from the project's designs, except where the last column names a project run.
        driving the detector's own input. A second bench repeats the sweep with the input
        loaded by 50 ohm, and its rows ``loaded_log_error`` and ``loaded_mdp`` are stretch
        targets with the same limits.
-     - Not built. Open rows ``detector:spec:log_error`` and ``detector:spec:mdp``.
+     - The ``loaded`` bench and its stretch rows, run at nine conditions in issue 9. The
+       first design gives them no value, as doc/power_detector.rst says.
    * - O5
      - A model load was budgeted at 6 to 9 s, and a ``.lib`` load took 25 to 34 s.
      - low
@@ -83,7 +90,10 @@ from the project's designs, except where the last column names a project run.
        earlier differ by at most 0.2 % of abs(y) + 10 uV. Point lengths are counts from
        tau_max, and an unsettled point voids the windows that hold it. Tests cover a slow
        tail, y = 0 and y < 0.
-     - Not built. Open row ``detector:spec:dynamic_range``.
+     - ``window_means`` and ``is_settled`` with tests of a slow tail, y = 0 and y < 0
+       (``tests/test_detector_measure.py``). Point lengths come from the sizing code's tau_max,
+       checked by ``tests/test_detector_benches.py``. The first design's run had no unsettled
+       point.
    * - E3
      - Tests of simulated figures have no input when pytest runs before signoff: a fresh
        clone has no run folders.
@@ -91,9 +101,9 @@ from the project's designs, except where the last column names a project run.
      - The bench's post script prints each comparison as a figure, and an own row of the
        configuration holds it, so it shares signoff's runs. pytest reads committed fixtures
        only.
-     - Row ``diffpair_twice`` of ``signoff/primitives.toml``, and ``tests/test_measure.py`` on
-       ``tests/cases/wrdata_diffpair_op.txt``. Detector: open rows
-       ``unbuilt:check:measured_twice`` and ``unbuilt:check:square_law``.
+     - Rows ``diffpair_twice`` of ``signoff/primitives.toml`` and ``sweep_twice_y``,
+       ``sweep_twice_log_error`` and ``squarelaw`` of ``signoff/detector.toml``. pytest reads
+       only the fixtures of ``tests/cases``.
    * - E4
      - A row met and dropped is copied back from the locked list. The run ends in SIGNOFF
        OPEN with exit 0 although the row fails.
@@ -108,8 +118,9 @@ from the project's designs, except where the last column names a project run.
      - Window edges are interpolated between the last passing and the first failing point,
        with the line held fixed. The two paths are compared point by point on y and on log
        error. Tests cover exactly 1.000 dB and ties in both orders.
-     - Point-by-point comparison of the diff pair (row ``diffpair_twice``). Detector: open
-       row ``unbuilt:check:measured_twice``.
+     - Interpolated edges and the tests at exactly 1.000 dB (``tests/test_detector_measure.py``).
+       Rows ``sweep_twice_y`` (largest 2.1e-6 mV) and ``sweep_twice_log_error`` (largest
+       1.4e-10 dB) in issue 9's run.
    * - B1
      - A 200 ns sweep point at an 8 ps step takes 4 to 6 s on a schematic and 16 to 22 s
        on an extracted stand-in. Nine sweeps are about 100 CPU-minutes, and a 2-core
@@ -118,9 +129,10 @@ from the project's designs, except where the last column names a project run.
      - Sweep and step benches step at 20 ps with reltol 1e-4, run one transient per
        condition, save only the vectors they measure, and set each point's length by count
        from tau_max. Every issue records the time of each whole ``signoff run``.
-     - The primitives' runs: ``signoff run signoff/primitives.toml`` in 9.2 s and
-       ``.ci/run`` in 38 s on 8 cores (issue 4). Detector: open row
-       ``detector:spec:log_error``.
+     - The primitives' run takes about 10 s on 8 cores. The detector's sweep steps at 20 ps
+       with reltol 1e-4 and takes about 110 s of one core on the schematic, and the whole
+       ``signoff run signoff/detector.toml`` 4 min 46 s (issue 9). The reference run against a
+       cut of simulated time (R5) is open with the layout.
    * - B2
      - The first rule for catching ``replica_pfet_wider`` (0.1 Vq > 6 mV + 3 sigma) needs
        Vq above 420 mV at a 2.9 % relative sigma, while the offset row allows Vq of 70 mV
@@ -128,14 +140,16 @@ from the project's designs, except where the last column names a project run.
      - high
      - The fault is caught when abs(0.1 Vq) + 3 sigma exceeds 6 mV at some condition. The
        sizing code checks that with margin where Vq is largest.
-     - Not built. Open row ``unbuilt:fault:replica_pfet_wider``.
+     - The sizing code prints abs(0.1 Vq) + 3 sigma at every condition (205 mV for the
+       first design). The fault itself is open: ``unbuilt:fault:replica_pfet_wider``.
    * - B3
      - With Rb 87 kohm, Cc 4 pF and MN1 40/2 um, Vdet at -10 dBm is 43.9 mV at 200 ns,
        49.8 mV at 800 ns and 51.5 mV at 2 us, long after a 0.1 % settle test passes.
      - medium
      - The sizing code holds Rb (Cc + Cg) at or below Rout Cf and reports tau_max. Settling
        is judged as in E2.
-     - Not built. Open row ``detector:spec:log_error``.
+     - The sizing code holds Rb (Cc + Cg) at or below Rout Cf and prints tau_max
+       (``tests/test_power_detector.py``). The first design settles at every point.
    * - B4
      - One full detector run takes about 25 min on 8 cores, and the first step of work held
        the devices, ring, mirror, diff pair, views, layout check, configuration and CI.
@@ -158,8 +172,8 @@ from the project's designs, except where the last column names a project run.
      - The rise is predicted as (1/4) (dgm/dVgs) Vm^2, with dgm/dVgs from small DC gate
        steps around the operating point. The row keeps its limits of 0.7 to 1.4.
      - The run of ``doc/cases/squarelaw_case1.sp`` (ngspice 45, tt, 27 C, reltol 1e-6) gave
-       the figures of the failing case. The check itself is open:
-       ``unbuilt:check:square_law``.
+       the figures of the failing case. The own row ``squarelaw`` uses the corrected form,
+       0.869 at tt, 27 C in issue 9's run.
    * - R1
      - The primitives' crossing row could close before the pfet diff pair and the n-way
        resistor array exist. They would then never run at the crossings, and a miss could
@@ -178,7 +192,9 @@ from the project's designs, except where the last column names a project run.
        4 by 5 array with MP2 and MP2' on opposite diagonals, with a test.
      - The layout rule check's centroid rule for interdigitated rows and arrays
        (doc/primitives.rst, section "The layout rule check"). The detector's group is not
-       built yet. Open row ``detector:spec:offset``.
+       built yet. The description of the detector's mirror group refuses a diode of one unit
+       and places 2, 8, 2 and 8 units with the diodes on opposite diagonals
+       (``tests/test_power_detector.py``).
    * - R3
      - A sample whose bias stays at its zero-current state, or whose servo sits at a rail,
        puts Vdet and Vref near 0 V. It prints about 0 mV of offset and lowers sigma, and the
@@ -187,7 +203,8 @@ from the project's designs, except where the last column names a project run.
      - The offset bench prints Vref and the bias current of each sample, and an own binding
        row holds them inside the sizing code's bounds. A startup bench ramps VDD at each
        corner.
-     - Not built. Open row ``detector:spec:offset``.
+     - Own rows ``offset_vref``, ``offset_supply``, ``startup_vref`` and ``startup_supply``;
+       the fault ``bias_dead`` fails ``offset_vref`` (issue 9's run).
    * - R4
      - Blocking capacitors for P1dB add 0.08 to 0.30 dB and would fail an own loss row set
        early. A margin of 0.12 dB obeys "below the largest shift" yet misses a fault whose

@@ -217,4 +217,154 @@ inversion only, and is off by 2 in weak inversion; doc/design_review.rst, row S1
 A ``startup`` bench ramps VDD from 0 V at each corner with the RF off, and two own rows hold
 Vref and the supply current at its end inside the same bounds.
 
-RESULTS
+Results of the first design
+---------------------------
+
+All figures below come from the signoff 1.6c run of ``signoff run signoff/detector.toml``
+on 2026-12-20 in issue 9, on 8 cores, on the schematic. The run took 4 min 46 s.
+
+.. list-table:: Locked rows on the schematic, at the nine conditions
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - span
+     - status
+   * - ``log_error``
+     - at most 1.0 dB
+     - 6.02 dB
+     - ff, 125 C
+     - 0.36 to 6.02 dB
+     - missed
+   * - ``dynamic_range``
+     - at least 18 dB
+     - 21.2 dB
+     - tt, 125 C
+     - 21.2 to 25.5 dB
+     - met
+   * - ``mdp``
+     - at most -18 dBm
+     - -17.1 dBm
+     - ff, 125 C
+     - -20.5 to -17.1 dBm
+     - missed
+   * - ``offset``
+     - within 6 mV
+     - 163.7 mV
+     - ss, -40 C, 40 samples
+     - -150.0 to +163.7 mV
+     - missed
+   * - ``power``
+     - at most 1.0 mW
+     - 0.481 mW
+     - ff, 125 C
+     - 0.357 to 0.481 mW
+     - met
+   * - ``sensitivity`` (stretch)
+     - at least 30 mV/dB
+     - 15.8 mV/dB
+     - ff, -40 C
+     - 15.8 to 23.2 mV/dB
+     - missed
+   * - ``settling`` (stretch)
+     - at most 50 ns
+     - 10.2 ns
+     - ss, -40 C
+     - 6.0 to 10.2 ns
+     - met
+   * - ``loaded_log_error``, ``loaded_mdp`` (stretch)
+     - as the binding rows
+     - no value
+     - every condition
+     -
+     - missed
+
+.. list-table:: Log error by condition, dB
+   :header-rows: 1
+
+   * - process
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 0.59
+     - 0.88
+     - 4.85
+   * - ss
+     - 0.63
+     - 0.75
+     - 3.72
+   * - ff
+     - 0.36
+     - 1.27
+     - 6.02
+
+The first design meets its range and power everywhere, and its log error and mdp when
+cold. It fails when hot. At 125 C the knee of the curve moves about 2 dB up in power, the
+square-law part reaches into the fixed window, and the line of -18 to 0 dBm no longer
+fits its low end. With the input also loaded by 50 ohm the gate sees half the voltage, the
+line of y - 6 mV falls below zero at -18 dBm, and the loaded rows get no value.
+
+The offset misses by far. Sigma over the 40 samples is 41 to 52 mV, against the 48 mV that
+the sizing code predicts from the areas: MN1 contributes 6.6 % of relative current
+mismatch, MP2 3.8 %, MP3 1.9 % and Rout 1.5 %, times Vq = 0.6 V. Meeting the row needs a
+sigma near 2 mV, so the matched areas would have to grow by about 600 times at the same
+Vq. The design study of the next issue starts from this budget.
+
+.. list-table:: Own rows on the schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - status
+   * - ``sweep_twice_y``
+     - at most 0.05 mV
+     - 2.1e-6 mV
+     - met
+   * - ``sweep_twice_log_error``
+     - at most 0.05 dB
+     - 1.4e-10 dB
+     - met
+   * - ``squarelaw`` (tt, 27 C)
+     - 0.7 to 1.4
+     - 0.869
+     - met
+   * - ``offset_vref``, 240 samples
+     - 0.54 to 0.66 V
+     - 0.588 V
+     - met
+   * - ``offset_supply``, 240 samples
+     - 71.9 to 288 uA
+     - 127 uA
+     - met
+   * - ``startup_vref``
+     - 0.54 to 0.66 V
+     - 0.599 V
+     - met
+   * - ``startup_supply``
+     - 71.9 to 288 uA
+     - 142 uA
+     - met
+
+The square-law ratio is 0.87 rather than 1. The same method gives 1.00 on a lone nfet of
+MN1's size with its drain held, so the rest comes from the circuit, where MN1's drain moves
+with the mirror node. A reciprocal ratio, 1.15, would still pass the row's limits, so the
+row catches a factor of 2 or a swapped sign but not an inverted ratio.
+
+The fault ``bias_dead`` (``tests/faults/bias_dead.patch``) shorts the top of the servo's
+divider, so the servo drives the gate bias to its rail and starves both paths. In the same
+run the row ``offset_vref`` failed under it, as it must.
+
+What is still open
+------------------
+
+Every locked row is judged on the schematic. The misses above stand in
+``signoff/pending`` as ``detector:spec:log_error/schematic``, ``detector:spec:mdp/schematic``
+and ``detector:spec:offset/schematic``. The locked rows themselves stay open until the
+detector is laid out and extracted. signoff also fails the layout item of each own row
+while the cell has no layout, so those items are listed as ``tool:`` rows until the layout
+exists, and their schematic items keep gating CI. The crossings, the layout, its faults and
+the replica fault are not built yet.

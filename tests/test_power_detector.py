@@ -82,7 +82,7 @@ def test_detector_view_has_its_ports_and_matched_groups():
     nodes = [line.split()[1:3] for line in text.splitlines() if line.startswith("XR")]
     inner = {node for pair in nodes for node in pair if "_" in node}
     owners = {node.split("_")[0] for node in inner}
-    assert owners == {"rout", "rb", "divider", "rref"}
+    assert owners == {"rout", "rb", "divider"}
 
 
 def test_committed_detector_view_is_current():
