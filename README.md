@@ -31,12 +31,13 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 | path | what |
 |---|---|
 | `src/tekmatchcell/` | the library: units, cell descriptions, SKY130 rules, drawing steps, primitives, views |
-| `blocks/` | sizing code and the build entry (`blocks/build_views.py`) that writes every cell's views |
+| `blocks/` | sizing code of the primitives and of the power detector, and the build entry (`blocks/build_views.py`) that writes every cell's views |
 | `benches/` | ngspice decks, one per `[[bench]]` of a configuration |
-| `signoff/` | configurations (`primitives.toml`), the locked limits, `pending` and `met`; `signoff/crossings/` holds the supply crossings, which CI does not run (`make crossings-primitives`) |
+| `signoff/` | configurations (`primitives.toml`, `detector.toml`), the locked limits, `pending` and `met`; `signoff/crossings/` holds the supply crossings, which CI does not run (`make crossings-primitives`) |
 | `views/` | committed LEF and SPICE of the signed-off cells, checked equal to the built ones |
 | `tests/` | pytest; `tests/cases` written here, `tests/fixtures` taken from elsewhere |
 | `doc/primitives.rst` | the user guide of the primitives: descriptions, sizing, views, specification, results, crossings, the layout rule check |
+| `doc/power_detector.rst` | the user guide of the power detector: circuit, ports, sizing, figure definitions, results |
 | `doc/design_review.rst` | each design-review finding, its fix, and the test or run that covers it |
 
 ## Signed-off cells
