@@ -2,6 +2,7 @@
 #   make        the GDS, SPICE and LEF views of every cell (build/gds, build/spice, build/lef)
 #   make check-layout  the layout rule check of every GDS view against its SPICE view
 #   make crossings-primitives  each primitive bench at the supply crossings (not in CI)
+#   make crossings-detector    the detector's sweep at the supply crossings (not in CI)
 #   make test   the views, pytest, the layout rule check, then `signoff run` on every
 #               configuration, whole; prints signoff/pending. Only a last line
 #               SIGNOFF PASS is signed off.
@@ -11,7 +12,7 @@ PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives avt clean
+.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives crossings-detector avt clean
 
 all: views
 
@@ -63,6 +64,15 @@ crossings-primitives: views
 	    signoff sim signoff/crossings/primitives.toml $$bench --corner $$corner --at temp=$$temp \
 	      --out build/crossings/primitives/$${corner}_$$bench || exit 1; \
 	  done; \
+	done
+
+# The detector's sweep once at each supply crossing, on the schematic until it is laid out.
+crossings-detector: views
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	  echo "== sweep at $$corner, $$temp C"; \
+	  signoff sim signoff/crossings/detector.toml sweep --schematic --corner $$corner --at temp=$$temp \
+	    --out build/crossings/detector/$$corner || exit 1; \
 	done
 
 # The mismatch constants that the mirror sizing uses (48 fixed-seed samples; about a minute).

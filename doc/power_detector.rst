@@ -358,6 +358,180 @@ The fault ``bias_dead`` (``tests/faults/bias_dead.patch``) shorts the top of the
 divider, so the servo drives the gate bias to its rail and starves both paths. In the same
 run the row ``offset_vref`` failed under it, as it must.
 
+Budgets
+-------
+
+Offset
+~~~~~~
+
+The offset of y is Vq times the relative mismatch of the two paths' quiescent currents.
+MN1 and MN1' contribute (gm/Id) A_VGS sqrt(2 / A), each mirror pair the same with its own
+gm/Id and area, and Rout and Rout' 4.64 % um sqrt(2 / A). The offset row allows a mean plus
+three sigma of 6 mV, so sigma must stay near 2 mV. At Vq = 0.6 V that is 0.33 % of current
+mismatch in all, about 0.17 % for each of the four pairs. ``sizing.py`` prints the four
+parts for any design. The first design has 6.6, 3.8, 1.9 and 1.5 %, 8.0 % in all, so
+sigma = 48 mV, and the 40-sample runs measured 41 to 52 mV.
+
+Closing the budget at the same Vq would take each pair's area up by the square of its
+ratio to 0.17 %. For MN1 that is about 1500 times, near 2400 um^2 of gate at L = 0.5 um,
+whose capacitance of some 20 pF would take most of the RF off the gate. The rectifier has
+to work in weak or moderate inversion to reach a knee low enough for the range (below),
+which sets gm/Id near its largest value. Lowering Vq does not help either, since the
+signal at -18 dBm shrinks with it: for a rectifier that is linear around its operating
+point, sigma(y) over y at an amplitude Vm is at least 4 nUT sigma(VT) / Vm^2.
+
+Range
+~~~~~
+
+``blocks/power_detector/range_budget.py`` runs an ideal curve y = Y ln(1 + P / Pk), square
+law below the knee Pk and log-linear above it, through the same measurement code with the
+6 mV allowance. Its run gave these log errors over the fixed window.
+
+.. list-table:: Log error of the fixed window against the knee, dB
+   :header-rows: 1
+
+   * - knee, dBm
+     - 8 mV/dB
+     - 15 mV/dB
+     - 30 mV/dB
+   * - -24
+     - 0.44
+     - 0.42
+     - 0.40
+   * - -22
+     - 0.86
+     - 0.80
+     - 0.77
+   * - -21
+     - 1.22
+     - 1.11
+     - 1.06
+   * - -20
+     - 1.74
+     - 1.56
+     - 1.48
+
+The window holds only when the knee lies at or below -22 dBm at every condition, whatever
+the slope. A weak-inversion rectifier reaches a mean current rise equal to its quiescent
+current at a gate amplitude near 2 n UT, about -19 dBm at 27 C, and the knee moves about
+2.5 dB up at 125 C and 1.5 dB down at -40 C. The curve therefore needs a knee near
+-24.5 dBm at tt, 27 C, with compression starting before the mean current doubles.
+
+Design study
+------------
+
+Each row below is one design run through the project's sweep bench on the schematic at the
+nine conditions, with ``signoff sim signoff/detector.toml sweep --schematic`` on a copy of
+the project whose sizing targets were changed as listed, on 2026-12-20. The first line is
+the committed design. "Short" designs keep Rout Cf near 3 ns, so a point is 113 cycles.
+
+.. list-table:: Attempts on the range rows
+   :header-rows: 1
+
+   * - design
+     - change from the first design
+     - worst log error
+     - worst mdp
+     - slope
+   * - first
+     - none (Vq 0.6 V, MN1 3.12/0.5 um)
+     - 6.02 dB, ff, 125 C
+     - -17.1 dBm, ff, 125 C
+     - 15.8 to 23.2 mV/dB
+   * - short, Vq 0.9 V
+     - Vq = VDD/2, MN1 20/0.3 um in 8 fingers, Cc 0.5 pF, Cbyp 4 pF
+     - 2.01 dB, tt, 125 C
+     - -15.2 dBm, tt, 125 C
+     - 8.4 to 11.5 mV/dB
+   * - short, MN1 24 um
+     - as above with MN1 24/0.3 um
+     - 2.01 dB, tt, 125 C
+     - -15.2 dBm, tt, 125 C
+     - 8.0 to 11.4 mV/dB
+   * - short, Vq 1.0 V
+     - Vq = 5/9 VDD, MN1 26.6/0.3 um
+     - 1.80 dB, tt, 125 C
+     - -15.4 dBm, tt, 125 C
+     - 6.7 to 9.4 mV/dB
+   * - short, Cbyp 10 pF
+     - MN1 24 um, Cbyp 10 pF
+     - 2.01 dB, tt, 125 C
+     - -15.2 dBm, tt, 125 C
+     - 7.8 to 11.5 mV/dB
+   * - long, Rout Cf 12 ns
+     - MN1 24 um, Cf 1.2 pF and Rb 17.5 kohm (tau_max 15.4 ns, 390 cycles a point)
+     - 2.00 dB, tt, 125 C
+     - -15.2 dBm, tt, 125 C
+     - 7.5 to 11.3 mV/dB
+
+A scan made with a separate harness outside the project reported 0.10 to 0.84 dB of log
+error at eight conditions for a design close to the long one (Rb 20 kohm). The project's
+bench does not reproduce it: the long design above gives 1.1 to 2.0 dB at 27 and 125 C.
+The cause of the difference was not found, so that scan's figures are not used here.
+
+Every short design meets the range when cold and misses it hot, as the range budget
+predicts: at 125 C the knee sits near -15 dBm. A bigger bypass made no difference, so RF
+leaking onto vbias is not what limits them. Raising Vq moves the hot knee down but the
+cold one with it, and the spread between -40 and 125 C stays. What would close the rows is
+a servo target that rises with temperature, about 1.2 mV/K near Vq = 0.9 V. That is a
+change of the bias law and needs the review of an architecture change before it enters the
+design, so it is not in this study yet.
+
+The offset row stays out of reach in every design above, for the reason of its budget. The
+sizing code's estimate for the short designs is 70 to 74 mV of sigma.
+
+Crossings
+---------
+
+The sweep ran once at each supply crossing on the schematic of the committed first design,
+with ``make crossings-detector`` (``signoff sim signoff/crossings/detector.toml sweep
+--schematic --corner CROSSING --at temp=T``), signoff 1.6c, 2026-12-20. The corners are
+those of the primitives' page (doc/primitives.rst, section "Crossings").
+
+.. list-table:: First design at the crossings
+   :header-rows: 1
+
+   * - crossing
+     - log error
+     - range
+     - mdp
+     - power
+     - slope
+     - square-law ratio
+   * - ``slow_cold_low``
+     - no value
+     - 15.4 dB
+     - no value
+     - 0.247 mW
+     - 9.3 mV/dB
+     - 0.40
+   * - ``fast_hot_low``
+     - 11.3 dB
+     - 18.3 dB
+     - -13.3 dBm
+     - 0.363 mW
+     - 12.9 mV/dB
+     - 0.80
+   * - ``slow_mos_fast_rc``
+     - no value
+     - 16.3 dB
+     - no value
+     - 0.419 mW
+     - 10.3 mV/dB
+     - 0.59
+   * - ``fast_mos_slow_rc``
+     - 1.30 dB
+     - 17.1 dB
+     - no value
+     - 0.395 mW
+     - 31.7 mV/dB
+     - 0.93
+
+The first design misses the range rows at every crossing. "No value" means that the line
+of y - 6 mV falls below zero inside the window, or that no window of 18 dB qualifies. The
+misses stand in ``signoff/pending`` under ``unbuilt:run:crossings_power_detector`` until a
+design that closes the nine conditions runs here too.
+
 What is still open
 ------------------
 

@@ -93,7 +93,7 @@ def test_committed_detector_view_is_current():
 def test_sizing_meets_its_own_rules():
     s = sizing.SIZED
     assert s.r_b_ohm * (s.c_c_f + s.c_g_f) <= s.r_out_ohm * s.c_f_f
-    assert 1 / (2 * 3.141592653589793 * sizing.F_RF_HZ * s.c_c_f) <= sizing.SOURCE_OHM
+    assert 1 / (2 * 3.141592653589793 * sizing.F_RF_HZ * s.c_c_f) <= sizing.Targets().coupling_ohm
     assert sizing.point_cycles(s) * (1 / sizing.F_RF_HZ) >= 10 * sizing.tau_max_s(s)
 
 

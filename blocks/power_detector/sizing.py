@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+from fractions import Fraction
 from dataclasses import dataclass, replace
 
 from tekmatchcell.describe import Capacitor, Mos, PowerDetector, Resistor, Ring
@@ -20,6 +21,7 @@ MIM_F_PER_UM2 = 2.0e-15             # cap_mim_m3_1 area capacitance, tt
 MIM_DW_UM = 0.15                    # drawn to electrical width and length
 COX_F_PER_UM2 = 8.0e-15             # 1.8 V gate oxide, for Cg
 RES_MISMATCH_PCT_UM = 4.64          # sigma(dR/R) * sqrt(w l) of res_xhigh_po
+WEAK_INVERSION_GM_ID = 28.0         # 1/V, the most that gm/Id reaches, 1 / (n kT/q)
 
 # Corner factors of R and C over tt, from the model (doc/power_detector.rst, "Sizing")
 CONDITIONS = [(process, temp) for process in ("tt", "ss", "ff") for temp in (-40, 27, 125)]
@@ -39,7 +41,8 @@ class Targets:
     tau_out_s: float = 3e-9             # Rout Cf
     gate_tau_fraction: float = 0.85     # Rb (Cc + Cg) over Rout Cf
     l_rectifier_um: float = 0.5
-    gm_id_rectifier: float = 15.0       # 1/V, MN1 at its quiescent current
+    gm_id_rectifier: float = 15.0       # 1/V, MN1 at its quiescent current, square law
+    rectifier_pairs: int = 2            # finger pairs of MN1, ABBA with MN1'
     gm_id_diode: float = 3.3            # 1/V, MP2: a large Vsg pulls MN1 toward triode
     l_diode_um: float = 0.5
     diode_units: int = 2
@@ -47,6 +50,7 @@ class Targets:
     amplifier_tail_a: float = 2e-6
     reference_current_a: float = 5e-6
     bypass_f: float = 2e-12
+    coupling_ohm: float = SOURCE_OHM    # reactance of Cc at 2.4 GHz
 
 
 def rounded(value_um: float, step_nm: int = 5, least_nm: int = 0, up: bool = False) -> Length:
@@ -82,7 +86,7 @@ def size(targets: Targets = Targets()) -> Sized:
     # MN1: square law at the gm/Id aimed at
     vov = 2 / t.gm_id_rectifier
     w_l = 2 * i_q / (KP_UA_PER_V2["nfet"] * 1e-6 * vov ** 2)
-    pairs = 2
+    pairs = t.rectifier_pairs
     finger = rounded(w_l * t.l_rectifier_um / (2 * pairs), least_nm=420)
     rectifier = diffpair.describe("rectifier", Mos("nfet", finger, rounded(t.l_rectifier_um, 10)), pairs, RING)
     rectifier = _renamed(rectifier, inp="rfgate", inn="refgate", outn="mirror", outp="refmirror", tail="vss")
@@ -106,8 +110,8 @@ def size(targets: Targets = Targets()) -> Sized:
     filt = mimarray.describe("filter", cf_side, cf_side, 4, RING)
     filt = _renamed(filt, top_a="vdet", top_b="vref", bottom="vss")
 
-    # Cc: its reactance at 2.4 GHz no more than the source's 50 ohm
-    c_c = 1 / (2 * math.pi * F_RF_HZ * SOURCE_OHM)
+    # Cc: its reactance at 2.4 GHz
+    c_c = 1 / (2 * math.pi * F_RF_HZ * t.coupling_ohm)
     cc_side = rounded(mim_side_um(c_c), up=True)
     coupling = Capacitor("coupling", cc_side, cc_side, 1, "rfin", "rfgate")
     replica_coupling = Capacitor("replica_coupling", cc_side, cc_side, 1, "refgate", "vss")
@@ -121,8 +125,10 @@ def size(targets: Targets = Targets()) -> Sized:
     # Servo: divider to vtarget, pfet pair, nfet load, pfet tail from a resistor reference
     # Few units: every res_xhigh_po unit costs the transient benches two nodes and a
     # voltage-dependent body
-    share = round(3 * t.vq_fraction)
-    units_top, units_bottom = 3 - share, share
+    ratio = Fraction(t.vq_fraction).limit_denominator(10)
+    units_top, units_bottom = ratio.denominator - ratio.numerator, ratio.numerator
+    if units_top % 2 and units_bottom % 2:
+        units_top, units_bottom = 2 * units_top, 2 * units_bottom
     divider_unit = t.divider_ohm / (units_top + units_bottom)
     divider = resarray.describe("divider", nm(1000), rounded(divider_unit / SHEET_OHM), units_top, units_bottom, RING)
     divider = _renamed(divider, pa="vdd", na="vtarget", pb="vtarget", nb="vss")
@@ -171,7 +177,7 @@ def sigma_parts(sized: Sized, targets: Targets = Targets()) -> dict[str, float]:
     area_output = area_diode * c.mirrors.ratio
     area_r = c.load.w.um * c.load.l.um * c.load.units_a
     return {
-        "MN1": targets.gm_id_rectifier * A_VGS_MV_UM["nfet"] * 1e-3 * math.sqrt(2 / area_n),
+        "MN1": min(targets.gm_id_rectifier, WEAK_INVERSION_GM_ID) * A_VGS_MV_UM["nfet"] * 1e-3 * math.sqrt(2 / area_n),
         "MP2": targets.gm_id_diode * A_VGS_MV_UM["pfet"] * 1e-3 * math.sqrt(2 / area_diode),
         "MP3": targets.gm_id_diode * A_VGS_MV_UM["pfet"] * 1e-3 * math.sqrt(2 / area_output),
         "Rout": RES_MISMATCH_PCT_UM / 100 * math.sqrt(2 / area_r),
