@@ -141,7 +141,62 @@ def step(folder: Path) -> dict[str, object]:
     }
 
 
-BENCHES = {"sweep": sweep, "loaded": sweep, "offset": offset, "step": step}
+SERVO_BAND = 0.02  # settling band, a fraction of the change of vref
+SERVO_LEVEL_AGREEMENT = 5e-3  # a level against the window before it, a fraction of the change
+
+
+def last_entry(time: np.ndarray, distance: np.ndarray, band: float) -> float:
+    """The last time that distance falls to band from above, interpolated between samples;
+    the first time when it never leaves the band."""
+    outside = np.flatnonzero(distance > band)
+    if not len(outside):
+        return float(time[0])
+    k = outside[-1]
+    if k == len(time) - 1:
+        raise MeasureError(f"the signal is still {distance[k]:.4g} of its change away at the end of the data")
+    return float(time[k] + (distance[k] - band) / (distance[k] - distance[k + 1]) * (time[k + 1] - time[k]))
+
+
+def servo(folder: Path) -> dict[str, object]:
+    """Figures of bench servo."""
+    trace = read_wrdata(folder / "detector_servo.txt", ("vref",))
+    schedule = read_wrdata(folder / "detector_servo_schedule.txt", ("t_step", "window"))
+    t_step, window = (column_constant(schedule, name) for name in ("t_step", "window"))
+    time, vref = trace["scale"], trace["vref"]
+
+    # Levels before the step and at the end
+    # Two points of two level windows each; with one "cycle" of one window and a guard of
+    # 3 x window / 3, window_means gives each point's last window and the one before it.
+    end = float(time[-1])
+    late, early = window_means(time, vref, np.array([t_step - 2 * window, end - 2 * window]),
+                               np.array([2 * window, 2 * window]), window, window / 3, cycles=1)
+    change = float(late[1] - late[0])
+    if abs(change) <= 1e-6:
+        raise MeasureError(f"no step in vref: {late[0]:.6g} V before, {late[1]:.6g} V at the end")
+    for name, level, before in (("the step", late[0], early[0]), ("the end", late[1], early[1])):
+        if abs(level - before) > SERVO_LEVEL_AGREEMENT * abs(change):
+            raise MeasureError(f"vref has not settled before {name}: {before:.6g} then {level:.6g} V")
+
+    # Overshoot and settling
+    after = time > t_step
+    fraction = np.concatenate([[np.interp(t_step, time, vref)], vref[after]]) - late[0]
+    fraction /= change
+    times = np.concatenate([[t_step], time[after]])
+    overshoot_pct = max(0.0, 100 * (float(fraction.max()) - 1))
+    settle_ns = 1e9 * (last_entry(times, np.abs(fraction - 1), SERVO_BAND) - t_step)
+    step_mv = 1e3 * change
+    log = folder / "run.log"
+    return {
+        "overshoot_pct": overshoot_pct,
+        "settle_ns": settle_ns,
+        "step_mv": step_mv,
+        "overshoot_twice_pct": abs(overshoot_pct - printed(log, "overshoot_pct_meas")),
+        "settle_twice_ns": abs(settle_ns - printed(log, "settle_ns_meas")),
+        "step_twice_mv": abs(step_mv - printed(log, "step_mv_meas")),
+    }
+
+
+BENCHES = {"sweep": sweep, "loaded": sweep, "offset": offset, "step": step, "servo": servo}
 
 
 def text(value) -> str:

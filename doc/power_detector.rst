@@ -358,6 +358,43 @@ The fault ``bias_dead`` (``tests/faults/bias_dead.patch``) shorts the top of the
 divider, so the servo drives the gate bias to its rail and starves both paths. In the same
 run the row ``offset_vref`` failed under it, as it must.
 
+The servo loop
+--------------
+
+The servo is a feedback loop through the replica path, so its stability has to hold at
+every corner. The ``servo`` bench ramps VDD up with the RF off, lets the loop settle for
+3 us, then steps VDD up by 20 mV. The divider moves the target by a third of the step, and
+the loop moves Vref after it. The bench prints the overshoot of Vref past its final change,
+the time until Vref stays within 2 % of that change, and the change itself, each by
+ngspice and by numpy. It probes Vref alone, so the same deck runs on the extracted netlist.
+
+For a loop of two poles a phase margin of 45 degrees gives 23 % overshoot. The supply step
+also reaches Vref outside the loop, by up to a third of its change within a nanosecond,
+and the loop undoes that part, so the own row ``servo_overshoot`` holds the overshoot at
+15 %. This mapping is an estimate; the loop was not broken for an AC measurement.
+
+.. list-table:: Servo step at the nine conditions, schematic of the first design
+   :header-rows: 1
+
+   * - process
+     - overshoot, %, -40 / 27 / 125 C
+     - settling, ns, -40 / 27 / 125 C
+   * - tt
+     - 0.66 / 0 / 0
+     - 22.1 / 50.8 / 77.1
+   * - ss
+     - 0.29 / 0 / 0
+     - 30.2 / 63.8 / 96.4
+   * - ff
+     - 1.83 / 0 / 0
+     - 14.3 / 39.0 / 61.0
+
+These figures come from ``signoff sim signoff/detector.toml servo --schematic --at
+temp=-40,27,125`` on 2026-12-20. The loop is well damped everywhere: it overshoots slightly
+when cold and settles without overshoot when warm, slowest at ss, 125 C. Vref changes by
+6.68 to 6.71 mV against the divider's 6.67 mV. Start-up from a VDD ramp is covered by the
+``startup`` bench and its two own rows.
+
 Budgets
 -------
 

@@ -19,6 +19,8 @@ POST = ROOT / "benches" / "detector_post.py"
 # with the amplitude that makes y 0.9 times the square-law prediction.
 SWEEP_TABLES = ("detector_sweep.txt", "detector_points.txt", "detector_window.txt", "detector_rectifier.txt")
 STEP_TABLES = ("detector_step.txt", "detector_step_schedule.txt")
+SERVO_TABLES = ("detector_servo.txt", "detector_servo_schedule.txt")
+SERVO_LOG = "overshoot_pct_meas = 25.0001\nsettle_ns_meas = 28.4\nstep_mv_meas = 6.0\n"
 
 
 def _case(folder: Path, tables: tuple[str, ...], log: str = "") -> Path:
@@ -191,6 +193,97 @@ def test_a_garbled_step_schedule_fails(tmp_path):
     assert done.returncode != 0 and "columns" in done.stderr
 
 
+# Servo
+
+def _rewrite_vref(path: Path, change) -> None:
+    """Replace vref in the servo trace by change(time, vref)."""
+    rows = []
+    for line in path.read_text().splitlines():
+        time, vref = (float(word) for word in line.split())
+        rows.append(f"{time: .10e} {change(time, vref): .10e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_servo_figures_by_hand(tmp_path):
+    # by hand: vref 600 mV before the step at 200 ns and 606 mV at the end, a change of 6 mV.
+    # Its peak, 607.5 mV at 210 ns, is 1.5 mV past the change: 25 %. It falls linearly to
+    # 606 mV at 230 ns and enters the 2 % band (0.12 mV) at 210 + 20 * 1.38 / 1.5 = 228.4 ns.
+    print("post servo on the fixture with a known overshoot")
+    figures = _figures(_post(_case(tmp_path, SERVO_TABLES, SERVO_LOG), "servo"))
+    assert float(figures["overshoot_pct"]) == pytest.approx(25.0, rel=1e-6)
+    assert float(figures["settle_ns"]) == pytest.approx(28.4, rel=1e-6)
+    assert float(figures["step_mv"]) == pytest.approx(6.0, rel=1e-6)
+    assert float(figures["overshoot_twice_pct"]) == pytest.approx(1e-4, abs=1e-6)
+    assert float(figures["settle_twice_ns"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_servo_falling_step_by_hand(tmp_path):
+    # the fixture mirrored about 600 mV: a change of -6 mV with the same 25 % and 28.4 ns
+    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG.replace("6.0", "-6.0"))
+    _rewrite_vref(folder / "detector_servo.txt", lambda time, vref: 1.2 - vref)
+    figures = _figures(_post(folder, "servo"))
+    assert float(figures["overshoot_pct"]) == pytest.approx(25.0, rel=1e-6)
+    assert float(figures["settle_ns"]) == pytest.approx(28.4, rel=1e-6)
+    assert float(figures["step_mv"]) == pytest.approx(-6.0, rel=1e-6)
+
+
+def test_servo_without_overshoot_by_hand(tmp_path):
+    # by hand: a straight rise from 600 mV at 200 ns to 606 mV at 230 ns has no overshoot, and
+    # reaches 98 % of its change at 200 + 0.98 * 30 = 229.4 ns
+    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG)
+    _rewrite_vref(folder / "detector_servo.txt",
+                  lambda time, vref: 0.6 + 0.006 * min(max(time - 200e-9, 0.0) / 30e-9, 1.0))
+    figures = _figures(_post(folder, "servo"))
+    assert float(figures["overshoot_pct"]) == 0.0
+    assert float(figures["settle_ns"]) == pytest.approx(29.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("missing", SERVO_TABLES)
+def test_a_missing_servo_table_fails(tmp_path, missing):
+    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG)
+    (folder / missing).unlink()
+    done = _post(folder, "servo")
+    assert done.returncode != 0
+    assert "no such wrdata file" in done.stderr and " = " not in done.stdout
+
+
+@pytest.mark.parametrize("table, garble, message", [
+    ("detector_servo.txt", lambda text: text.replace("6.0750000000e-01", "abc", 1), "not a row of numbers"),
+    ("detector_servo.txt", lambda text: text.replace("\n", " 1.0\n", 1), "columns"),
+    ("detector_servo.txt", lambda text: "", "empty wrdata file"),
+    ("detector_servo_schedule.txt", lambda text: "0 2e-7 0\n", "columns"),
+    ("detector_servo_schedule.txt", lambda text: text + "0 2.1e-7 0 5e-8\n", "differs from row to row"),
+])
+def test_a_garbled_servo_table_fails(tmp_path, table, garble, message):
+    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG)
+    path = folder / table
+    path.write_text(garble(path.read_text()))
+    done = _post(folder, "servo")
+    assert done.returncode != 0
+    assert message in done.stderr and " = " not in done.stdout
+
+
+def test_a_servo_still_moving_at_the_end_fails(tmp_path):
+    # vref creeps by 1 mV over the last 100 ns: the two end windows differ by 0.5 mV, far
+    # more than 0.5 % of the change
+    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG)
+    _rewrite_vref(folder / "detector_servo.txt", lambda time, vref: vref + 1e-3 * max(time - 300e-9, 0.0) / 100e-9)
+    done = _post(folder, "servo")
+    assert done.returncode != 0 and "not settled before the end" in done.stderr
+
+
+def test_a_servo_without_a_step_fails(tmp_path):
+    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG)
+    _rewrite_vref(folder / "detector_servo.txt", lambda time, vref: 0.6)
+    done = _post(folder, "servo")
+    assert done.returncode != 0 and "no step in vref" in done.stderr
+
+
+def test_servo_without_the_meas_lines_fails(tmp_path):
+    done = _post(_case(tmp_path, SERVO_TABLES, "overshoot_pct_meas = none\n"), "servo")
+    assert done.returncode != 0 and "overshoot_pct_meas" in done.stderr
+
+
 def test_an_unknown_bench_is_refused(tmp_path):
     done = _post(tmp_path, "nobench")
     assert done.returncode == 2 and "usage" in done.stderr
@@ -199,7 +292,7 @@ def test_an_unknown_bench_is_refused(tmp_path):
 def test_fixtures_come_from_their_generator(tmp_path):
     print("rewrite the fixture tables and compare them with the committed ones")
     subprocess.run([sys.executable, str(CASES / "make_detector_fixtures.py"), str(tmp_path)], check=True)
-    for table in SWEEP_TABLES + STEP_TABLES + ("detector_offset.txt",):
+    for table in SWEEP_TABLES + STEP_TABLES + SERVO_TABLES + ("detector_offset.txt",):
         assert (tmp_path / table).read_bytes() == (CASES / table).read_bytes(), table
 
 

@@ -56,6 +56,13 @@ step = np.interp(t, [0, 50 * NS, 60 * NS, 150 * NS, 165 * NS, 250 * NS], [0, 0, 
 (out / "detector_step.txt").write_text("".join(row((ti, vref + s), (ti, vref)) for ti, s in zip(t, step)))
 (out / "detector_step_schedule.txt").write_text(row((0, 50 * NS), (0, 150 * NS), (0, period)))
 
+# servo: vref 600 mV until the step at 200 ns, up to 607.5 mV at 210 ns, down to its final
+# 606 mV at 230 ns, held to 400 ns; level windows of 50 ns; 1 ns samples
+t = np.arange(0, 401) * NS
+servo = np.interp(t, [0, 200 * NS, 210 * NS, 230 * NS, 400 * NS], [0.6, 0.6, 0.6075, 0.606, 0.606])
+(out / "detector_servo.txt").write_text("".join(row((ti, v)) for ti, v in zip(t, servo)))
+(out / "detector_servo_schedule.txt").write_text(row((0, 200 * NS), (0, 50 * NS)))
+
 # offset: a supply ramp settling at Vdet 601.5 mV and Vref 600.0 mV
 ramp = [(0.0, 0.0, 0.0), (100e-9, 0.5, 0.49), (1e-6, 0.6012, 0.5999), (3e-6, 0.6015, 0.6)]
 (out / "detector_offset.txt").write_text("".join(row((t, vdet), (t, vref)) for t, vdet, vref in ramp))
