@@ -515,7 +515,36 @@ change of the bias law and needs the review of an architecture change before it 
 design, so it is not in this study yet.
 
 The offset row stays out of reach in every design above, for the reason of its budget. The
-sizing code's estimate for the short designs is 70 to 74 mV of sigma.
+sizing code's estimate for the short designs is 70 to 74 mV of sigma. Three designs ran
+the offset bench, 40 samples at tt, ss and ff, each at -40 and 125 C, with ``signoff sim
+signoff/detector.toml offset --schematic`` on 2026-12-20.
+
+.. list-table:: Attempts on the offset row
+   :header-rows: 1
+
+   * - design
+     - matched areas
+     - predicted sigma
+     - worst mean plus or minus 3 sigma
+   * - first
+     - MN1 1.56 um^2, MP2 0.60 um^2, Rout 19.3 um^2
+     - 48 mV
+     - 163.7 mV, ss, -40 C
+   * - short, MN1 24 um, Vq 0.9 V
+     - MN1 7.2 um^2
+     - 70 mV
+     - 225.0 mV, ss, -40 C
+   * - large areas, Vq 0.6 V
+     - MN1 25 um^2 (L 2 um), MP2 four times
+     - 15 mV
+     - 83.1 mV, ss, -40 C
+
+The third design is an offset trial only. MN1's channel of 2 um is far too long to follow
+2.4 GHz, which a quasi-static simulation does not show, and its sweep misses the range rows
+at eight of the nine conditions (range 12.2 to 20.0 dB). Even so it leaves Rout's 1.5 % of
+mismatch, 9 mV of sigma on its own at Vq = 0.6 V. The row needs about 2 mV. Closing it
+would take matched areas that load the RF input more than the range can afford, so the row
+stays open with its best figure.
 
 Crossings
 ---------
