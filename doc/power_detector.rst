@@ -459,7 +459,8 @@ Design study
 
 Each row below is one design run through the project's sweep bench on the schematic at the
 nine conditions, with ``signoff sim signoff/detector.toml sweep --schematic`` on a copy of
-the project whose sizing targets were changed as listed, on 2026-12-20. The first line is
+the project whose sizing targets were changed as listed, on 2026-12-20. The targets of
+each design are kept in ``STUDY`` of ``blocks/power_detector/sizing.py``. The first line is
 the committed design. "Short" designs keep Rout Cf near 3 ns, so a point is 113 cycles.
 
 .. list-table:: Attempts on the range rows
@@ -510,9 +511,40 @@ Every short design meets the range when cold and misses it hot, as the range bud
 predicts: at 125 C the knee sits near -15 dBm. A bigger bypass made no difference, so RF
 leaking onto vbias is not what limits them. Raising Vq moves the hot knee down but the
 cold one with it, and the spread between -40 and 125 C stays. What would close the rows is
-a servo target that rises with temperature, about 1.2 mV/K near Vq = 0.9 V. That is a
-change of the bias law and needs the review of an architecture change before it enters the
-design, so it is not in this study yet.
+a servo target that rises with temperature. That is a change of the bias law, a new device
+in the bias, and needs the review of an architecture change before it enters the design.
+Three trials of such a target ran as edited copies of the netlist of the short design with
+MN1 24 um, through the same sweep bench, on 2026-12-20. Each replaces the divider with a
+pfet diode on a res_xhigh_po load and a resistor blend of VDD and the diode's node. Their
+lines are in ``blocks/power_detector/target_trials.spice``.
+
+.. list-table:: Trials of a target that rises with temperature (not in the design)
+   :header-rows: 1
+
+   * - trial
+     - target at tt, -40 / 27 / 125 C
+     - worst log error
+     - worst mdp
+   * - A, +1.2 mV/K
+     - 0.82 / 0.90 / 1.02 V
+     - 1.61 dB, tt, 125 C
+     - -16.2 dBm, tt, 125 C
+   * - B, +1.2 mV/K, 80 mV higher
+     - 0.91 / 0.98 / 1.10 V
+     - 1.34 dB, tt and ss, 125 C
+     - -17.0 dBm, ss, 125 C
+   * - D, +1.7 mV/K
+     - 0.91 / 1.02 / 1.18 V
+     - 0.97 dB, ss, 125 C
+     - -18.1 dBm, ss, 125 C
+
+Trial D meets the log error, range and mdp at all nine conditions, with little margin at
+ss, 125 C. It is not adopted yet for four reasons. Part of its hot pass comes from the
+output compressing (its slope falls to 4 to 5 mV/dB at 125 C, against about 8 when cold).
+Its square-law ratio at tt, 27 C falls to 0.685, under the own row's 0.7. The sweep bench's
+operating point finds a false solution at 27 C unless its nodeset also names the new
+nodes. And it needs the review of an architecture change, the crossings and the offset
+runs. These are the next steps of the study.
 
 The offset row stays out of reach in every design above, for the reason of its budget. The
 sizing code's estimate for the short designs is 70 to 74 mV of sigma. Three designs ran

@@ -128,3 +128,9 @@ def test_a_dead_bias_falls_outside_the_bias_rows():
     # at tt, 27 C and at ss and ff, -40 and 125 C: far outside a working bias's bounds.
     (vref_low, _), (supply_low, _) = sizing.bias_bounds(sizing.SIZED)
     assert 4.4e-3 < vref_low and 12.6 < supply_low
+
+
+def test_every_design_of_the_study_sizes():
+    for name, targets in sizing.STUDY.items():
+        sized = sizing.size(targets)
+        assert sized.r_b_ohm * (sized.c_c_f + sized.c_g_f) <= sized.r_out_ohm * sized.c_f_f, name

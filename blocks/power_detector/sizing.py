@@ -221,6 +221,17 @@ def bias_bounds(sized: Sized, targets: Targets = Targets()) -> tuple[tuple[float
 SIZED = size()
 CELL = SIZED.cell
 
+# Designs of the study (doc/power_detector.rst, "Design study"), as targets
+_SHORT = dict(vq_fraction=0.5, l_rectifier_um=0.3, rectifier_pairs=4, coupling_ohm=133.0, bypass_f=4e-12)
+STUDY = {
+    "short, Vq 0.9 V": Targets(gm_id_rectifier=40.0, **_SHORT),
+    "short, MN1 24 um": Targets(gm_id_rectifier=43.8, **_SHORT),
+    "short, Vq 1.0 V": Targets(gm_id_rectifier=43.8, **{**_SHORT, "vq_fraction": 5 / 9}),
+    "short, Cbyp 10 pF": Targets(gm_id_rectifier=43.8, **{**_SHORT, "bypass_f": 10e-12}),
+    "long, Rout Cf 12 ns": Targets(gm_id_rectifier=43.8, tau_out_s=12e-9, **_SHORT),
+    "large areas": Targets(l_rectifier_um=2.0, diode_units=8),
+}
+
 if __name__ == "__main__":
     s, c = SIZED, SIZED.cell
     print(f"MN1, MN1': {c.rectifier.device.w.um * 2 * c.rectifier.pairs_per_device:g} um of "
