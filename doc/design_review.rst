@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The design of tekmatchcell was reviewed in three rounds before and during the first
-release. The first round hunted faults of ordinary operation (ids O1 to O5), of limits,
+The plan of tekmatchcell was reviewed in three rounds while its first release was being
+planned and built. The first round hunted faults of ordinary operation (ids O1 to O5), of limits,
 errors and mode changes (E1 to E5), and of budgets (B1 to B5). The second round gave one
 case (S1), and the third read the changes of the second (R1 to R5). The table gives, for
 each finding, its failing case, its severity, the fix or the reason for none, and what

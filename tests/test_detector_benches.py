@@ -117,31 +117,6 @@ def test_no_wide_window_prints_no_mdp(tmp_path):
     assert float(figures["dr_db"]) < 18.0
 
 
-@pytest.mark.parametrize("missing", SWEEP_TABLES)
-def test_a_missing_sweep_table_fails(tmp_path, missing):
-    folder = _case(tmp_path, SWEEP_TABLES)
-    (folder / missing).unlink()
-    done = _post(folder, "sweep")
-    assert done.returncode != 0
-    assert "no such wrdata file" in done.stderr and " = " not in done.stdout
-
-
-@pytest.mark.parametrize("table, garble, message", [
-    ("detector_sweep.txt", lambda text: text.replace("6.0000000000e-01", "abc", 1), "not a row of numbers"),
-    ("detector_points.txt", lambda text: text.split("\n", 1)[1], "35 points"),
-    ("detector_window.txt", lambda text: text.replace("\n", " 1.0\n", 1), "columns"),
-    ("detector_window.txt", lambda text: text.split("\n", 1)[1], "fixed window"),
-    ("detector_rectifier.txt", lambda text: text.split("\n", 1)[1], "3 expected"),
-])
-def test_a_garbled_sweep_table_fails(tmp_path, table, garble, message):
-    folder = _case(tmp_path, SWEEP_TABLES)
-    path = folder / table
-    path.write_text(garble(path.read_text()))
-    done = _post(folder, "sweep")
-    assert done.returncode != 0
-    assert message in done.stderr and " = " not in done.stdout
-
-
 def test_a_supply_that_is_not_a_number_fails(tmp_path):
     done = _post(_case(tmp_path, SWEEP_TABLES), "sweep", vdd="")
     assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr
@@ -238,31 +213,6 @@ def test_servo_without_overshoot_by_hand(tmp_path):
     assert float(figures["settle_ns"]) == pytest.approx(29.4, rel=1e-6)
 
 
-@pytest.mark.parametrize("missing", SERVO_TABLES)
-def test_a_missing_servo_table_fails(tmp_path, missing):
-    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG)
-    (folder / missing).unlink()
-    done = _post(folder, "servo")
-    assert done.returncode != 0
-    assert "no such wrdata file" in done.stderr and " = " not in done.stdout
-
-
-@pytest.mark.parametrize("table, garble, message", [
-    ("detector_servo.txt", lambda text: text.replace("6.0750000000e-01", "abc", 1), "not a row of numbers"),
-    ("detector_servo.txt", lambda text: text.replace("\n", " 1.0\n", 1), "columns"),
-    ("detector_servo.txt", lambda text: "", "empty wrdata file"),
-    ("detector_servo_schedule.txt", lambda text: "0 2e-7 0\n", "columns"),
-    ("detector_servo_schedule.txt", lambda text: text + "0 2.1e-7 0 5e-8\n", "differs from row to row"),
-])
-def test_a_garbled_servo_table_fails(tmp_path, table, garble, message):
-    folder = _case(tmp_path, SERVO_TABLES, SERVO_LOG)
-    path = folder / table
-    path.write_text(garble(path.read_text()))
-    done = _post(folder, "servo")
-    assert done.returncode != 0
-    assert message in done.stderr and " = " not in done.stdout
-
-
 def test_a_servo_still_moving_at_the_end_fails(tmp_path):
     # vref creeps by 1 mV over the last 100 ns: the two end windows differ by 0.5 mV, far
     # more than 0.5 % of the change
@@ -282,6 +232,43 @@ def test_a_servo_without_a_step_fails(tmp_path):
 def test_servo_without_the_meas_lines_fails(tmp_path):
     done = _post(_case(tmp_path, SERVO_TABLES, "overshoot_pct_meas = none\n"), "servo")
     assert done.returncode != 0 and "overshoot_pct_meas" in done.stderr
+
+
+# Missing and garbled tables, every bench with more than one table
+
+CASES_OF = {"sweep": (SWEEP_TABLES, ""), "servo": (SERVO_TABLES, SERVO_LOG)}
+
+
+@pytest.mark.parametrize("bench, missing", [(bench, table) for bench, (tables, _) in CASES_OF.items() for table in tables])
+def test_a_missing_table_fails(tmp_path, bench, missing):
+    tables, log = CASES_OF[bench]
+    folder = _case(tmp_path, tables, log)
+    (folder / missing).unlink()
+    done = _post(folder, bench)
+    assert done.returncode != 0
+    assert "no such wrdata file" in done.stderr and " = " not in done.stdout
+
+
+@pytest.mark.parametrize("bench, table, garble, message", [
+    ("sweep", "detector_sweep.txt", lambda text: text.replace("6.0000000000e-01", "abc", 1), "not a row of numbers"),
+    ("sweep", "detector_points.txt", lambda text: text.split("\n", 1)[1], "35 points"),
+    ("sweep", "detector_window.txt", lambda text: text.replace("\n", " 1.0\n", 1), "columns"),
+    ("sweep", "detector_window.txt", lambda text: text.split("\n", 1)[1], "fixed window"),
+    ("sweep", "detector_rectifier.txt", lambda text: text.split("\n", 1)[1], "3 expected"),
+    ("servo", "detector_servo.txt", lambda text: text.replace("6.0750000000e-01", "abc", 1), "not a row of numbers"),
+    ("servo", "detector_servo.txt", lambda text: text.replace("\n", " 1.0\n", 1), "columns"),
+    ("servo", "detector_servo.txt", lambda text: "", "empty wrdata file"),
+    ("servo", "detector_servo_schedule.txt", lambda text: "0 2e-7 0\n", "columns"),
+    ("servo", "detector_servo_schedule.txt", lambda text: text + "0 2.1e-7 0 5e-8\n", "differs from row to row"),
+])
+def test_a_garbled_table_fails(tmp_path, bench, table, garble, message):
+    tables, log = CASES_OF[bench]
+    folder = _case(tmp_path, tables, log)
+    path = folder / table
+    path.write_text(garble(path.read_text()))
+    done = _post(folder, bench)
+    assert done.returncode != 0
+    assert message in done.stderr and " = " not in done.stdout
 
 
 def test_an_unknown_bench_is_refused(tmp_path):
