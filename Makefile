@@ -3,6 +3,7 @@
 #   make check-layout  the layout rule check of every GDS view against its SPICE view
 #   make crossings-primitives  each primitive bench at the supply crossings (not in CI)
 #   make crossings-detector    the detector's sweep at the supply crossings (not in CI)
+#   make reference-detector    the detector's reference sweep, which the cut_* rows read (not in CI)
 #   make test   the views, pytest, the layout rule check, then `signoff run` on every
 #               configuration, whole; prints signoff/pending. Only a last line
 #               SIGNOFF PASS is signed off.
@@ -12,7 +13,7 @@ PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives crossings-detector avt clean
+.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives crossings-detector reference-detector avt clean
 
 all: views
 
@@ -74,6 +75,18 @@ crossings-detector: views
 	  signoff sim signoff/crossings/detector.toml sweep --schematic --corner $$corner --at temp=$$temp \
 	    --out build/crossings/detector/$$corner || exit 1; \
 	done
+
+# The detector's reference sweep (8 ps step, twice the point length) at tt, 27 C and
+# ss, -40 C on the extracted netlist, about 40 minutes on two cores; not in CI. It writes
+# benches/detector_reference.txt, which the own rows cut_* of signoff/detector.toml read.
+reference-detector: views
+	@rm -rf build/reference/detector
+	@signoff sim signoff/reference/detector.toml sweep --corner tt --at temp=27 \
+	  --out build/reference/detector/tt > build/reference-detector-tt.log 2>&1 & \
+	signoff sim signoff/reference/detector.toml sweep --corner ss --at temp=-40 \
+	  --out build/reference/detector/ss > build/reference-detector-ss.log 2>&1 & \
+	wait
+	$(PY) -m blocks.power_detector.reference build/reference/detector benches/detector_reference.txt
 
 # The mismatch constants that the mirror sizing uses (48 fixed-seed samples; about a minute).
 avt:

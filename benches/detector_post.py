@@ -116,6 +116,56 @@ def sweep(folder: Path) -> dict[str, object]:
     }
 
 
+REFERENCE = Path(__file__).resolve().parent / "detector_reference.txt"
+REFERENCE_FIGURES = ("log_error_db", "dr_db", "mdp_dbm")
+REFERENCE_CONDITION = ("tt", 27.0)  # where the reference sweep ran: process, temperature
+
+
+def read_reference(path: Path) -> dict[str, float]:
+    """The reference sweep's figures, as `name = value` lines under comment lines."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no reference sweep; run make reference-detector")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: can't read {line!r}") from None
+        if not equals or not math.isfinite(figures[name.strip()]):
+            raise MeasureError(f"{path}, line {number}: can't read {line!r}")
+    missing = [name for name in REFERENCE_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def at_reference_condition() -> bool:
+    """The run is at the process and temperature of the reference sweep."""
+    process, temp = os.environ.get("SIGNOFF_PROCESS", ""), os.environ.get("SIGNOFF_TEMP", "")
+    try:
+        return process == REFERENCE_CONDITION[0] and float(temp) == REFERENCE_CONDITION[1]
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP = {temp!r} is not a temperature") from None
+
+
+def against_reference(figures: dict[str, object], reference: dict[str, float]) -> dict[str, float]:
+    """How far the bench's log error, range and mdp lie from the reference sweep's."""
+    return {"cut_log_error_db": abs(figures["log_error_db"] - reference["log_error_db"]),
+            "cut_range_db": abs(figures["dr_db"] - reference["dr_db"]),
+            "cut_mdp_db": abs(figures["mdp_dbm"] - reference["mdp_dbm"])}
+
+
+def sweep_with_reference(folder: Path) -> dict[str, object]:
+    """Figures of bench sweep, and at the reference's condition their distance from it."""
+    figures = sweep(folder)
+    if at_reference_condition():
+        figures.update(against_reference(figures, read_reference(REFERENCE)))
+    return figures
+
+
 def offset(folder: Path) -> dict[str, object]:
     """Figures of bench offset."""
     trace = read_wrdata(folder / "detector_offset.txt", ("vdet", "vref"))
@@ -196,7 +246,8 @@ def servo(folder: Path) -> dict[str, object]:
     }
 
 
-BENCHES = {"sweep": sweep, "loaded": sweep, "offset": offset, "step": step, "servo": servo}
+BENCHES = {"sweep": sweep_with_reference, "reference": sweep, "loaded": sweep, "offset": offset,
+           "step": step, "servo": servo}
 
 
 def text(value) -> str:

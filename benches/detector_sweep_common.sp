@@ -1,4 +1,5 @@
-* Power detector sweep, shared by benches/detector_sweep.sp and benches/detector_loaded.sp
+* Power detector sweep, shared by benches/detector_sweep.sp, benches/detector_loaded.sp and
+* benches/detector_sweep_reference.sp
 * Pin steps from -30 to +5 dBm in 1 dB steps within one transient. The source's EMF peak is
 * sqrt(8 * 50 ohm * Pin) behind 50 ohm: the available power of a 50 ohm source, and equally
 * the power in a 50 ohm load on rfin when the including deck adds that load. Each figure is
@@ -7,13 +8,7 @@
 * equation (2-1), and signoff/detector.limits.toml.
 
 * Point schedule
-* point_cycles is the length of each point in whole RF cycles, so every step of the
-* amplitude falls on a zero crossing of the carrier. It is set from tau_max, the slowest time
-* constant of the detector (Rout*Cf or Rb*(Cc+Cg), at ss with high R and C), to
-* 10 * tau_max + 20 cycles: python -m blocks.power_detector.sizing reports tau_max = 3.85 ns
-* and point_cycles = 113 (47.1 ns).
-.param point_cycles=113
-.param tau_max=3.85n
+* The including deck sets point_cycles, tau_max and tstep (benches/detector_schedule.sp).
 .param freq=2.4e9 points=36 pin_first=-30 pin_step=1 rsource=50
 .param period={1 / freq} tpoint={point_cycles / freq} tstop={points * point_cycles / freq}
 
@@ -21,7 +16,7 @@
 .param rect_w=24 rect_l=0.3 rect_nf=8
 
 .csparam freq={freq} points={points} pin_first={pin_first} pin_step={pin_step}
-.csparam period={period} tpoint={tpoint} tstop={tstop} tau_max={tau_max} vdd_v={vdd}
+.csparam period={period} tpoint={tpoint} tstop={tstop} tau_max={tau_max} vdd_v={vdd} tstep={tstep}
 
 * Supply, source and detector
 Vsupply vdd 0 {vdd}
@@ -59,7 +54,7 @@ set quiescent_vgs_text = "$&quiescent_vgs"
 set quiescent_vds_text = "$&quiescent_vds"
 
 * Sweep
-tran 20p $&tstop 0 20p
+tran $&tstep $&tstop 0 $&tstep
 set sweep_plot = $curplot
 let quiescent_vdet = {$quiescent_plot}.v(vdet)
 let y = v(vdet) - v(vref)

@@ -7,12 +7,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from blocks.power_detector import sizing as detector_sizing  # noqa: E402
+from blocks.power_detector import layout as detector_layout, sizing as detector_sizing  # noqa: E402
 from blocks.primitives import pairblock, sizing  # noqa: E402
 from tekmatchcell import block  # noqa: E402
 from tekmatchcell.block import Block  # noqa: E402
-from tekmatchcell.describe import CapArray, DiffPair, Mirror, PowerDetector, ResArray, SwitchDevice  # noqa: E402
-from tekmatchcell.primitives import diffpair, mimarray, mirror, resarray, switch  # noqa: E402
+from tekmatchcell.describe import CapArray, DiffPair, Mirror, MirrorPair, PowerDetector, ResArray, SwitchDevice  # noqa: E402
+from tekmatchcell.primitives import diffpair, mimarray, mirror, mirrorpair, resarray, switch  # noqa: E402
 from tekmatchcell.views import gds, lef, spice  # noqa: E402
 
 # LEF USE of the supply ports, wherever a cell has them (vdnw biases a deep n-well)
@@ -20,14 +20,13 @@ SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER", "vdnw": "POWER"}
 # per kind of cell: the module that draws it, and its SPICE view
 VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair),
          ResArray: (resarray, spice.resarray), SwitchDevice: (switch, spice.switch),
-         CapArray: (mimarray, spice.mimarray), Block: (block, spice.block),
+         CapArray: (mimarray, spice.mimarray), MirrorPair: (mirrorpair, spice.mirror_pair), Block: (block, spice.block),
          PowerDetector: (None, spice.power_detector)}
-
-# Blocks drawn on the schematic only so far: their SPICE view alone
-SCHEMATIC_ONLY = (detector_sizing.CELL,)
 
 
 def draw(cell):
+    if isinstance(cell, PowerDetector):
+        return block.draw(detector_layout.describe(cell))
     return VIEWS[type(cell)][0].draw(cell)
 
 
@@ -41,15 +40,12 @@ def lef_text(cell, drawing) -> str:
 
 def build(out: Path) -> list[str]:
     built = []
-    for cell in sizing.CELLS + (pairblock.CELL,):
+    for cell in sizing.CELLS + (pairblock.CELL, detector_sizing.CELL):
         drawing = draw(cell)
         gds.write(drawing, out / "gds" / f"{cell.name}.gds")
         spice.write(netlist(cell), out / "spice" / f"{cell.name}.spice")
         lef.write(lef_text(cell, drawing), out / "lef" / f"{cell.name}.lef")
         built.append(cell.name)
-    for cell in SCHEMATIC_ONLY:
-        spice.write(netlist(cell), out / "spice" / f"{cell.name}.spice")
-        built.append(f"{cell.name} (SPICE only)")
     return built
 
 

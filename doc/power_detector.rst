@@ -8,8 +8,10 @@ how the sizing code sizes it, how each figure of the specification is measured, 
 the design stands. The design is the common-source detector of the thesis, section 3.4.3,
 moved to 2.4 GHz and to SKY130, with a bias servo whose target rises with temperature.
 
-The block exists on the schematic only. Its layout comes later, so every figure on this
-page is taken on the schematic netlist.
+The block is laid out whole (section "Layout"), and its rows are judged on the netlist
+that Magic extracts from that layout. The figures of the design study and of the section
+"Results" were taken on the schematic netlist before the layout existed; each table names
+its netlist.
 
 The circuit
 -----------
@@ -177,7 +179,13 @@ vtarget is s_link times the diode node's slope. The sizing code takes the diode'
 0.981 V at 27 C and its slope, 2.04 mV/K, from an operating point of the committed view at
 tt (``blocks/power_detector/target_network.sp``). For 1.67 mV/K it sets s_link = 0.819,
 s_upper = 0.123 and s_lower = 0.059. ``link`` is 122 um long, so ``upper`` is 815 um in 7
-units and ``lower`` 1698 um in 15 units, each unit 1 um wide.
+units and ``lower`` 1698 um in 15 units. Every unit is 1 um wide and at most 120 um long.
+``link`` takes 3 units of 40.7 um, an odd count, so that its two heads lie at opposite ends
+of its row (section "Layout"). Each unit is one instance of the kit's nonlinear resistor
+model in every simulation. With units of at most 60 um (50 units in all) one sweep of the
+schematic took 240 s, and with units of at most 120 um (26 units, the link then in two) it
+took 155 s, with the same figures to four digits (ngspice 45 at tt, 27 C, 30 ps step,
+2026-12-21).
 
 .. list-table:: The hand model against the operating point at tt
    :header-rows: 1
@@ -200,11 +208,267 @@ units and ``lower`` 1698 um in 15 units, each unit 1 um wide.
      - 1.182 V
 
 The simulated figures come from ``cd blocks/power_detector && ngspice -b
-target_network.sp`` on 2026-12-20. The model holds within 5 mV. At ss and ff the diode
+target_network.sp`` on 2026-12-20. The same command on the view of 2026-12-21, whose link
+has 3 units, gave the same figures to the digits shown. The model holds within 5 mV. At ss and ff the diode
 moves vtarget by under 8 mV from tt (``blocks/power_detector/servo_headroom.py``, section
 "The servo loop"). The
 network draws about 2.3 uA at tt, 27 C. It moves vtarget by 0.86 to 0.89 V for each volt
 of VDD (doc/design_review.rst, row A4).
+
+Layout
+------
+
+``blocks/power_detector/layout.py`` draws the detector whole from the sizing code's
+description, with the library's block assembly (doc/primitives.rst, "Assembling a block").
+``make`` writes its GDS, and its SPICE and LEF views are committed under ``views/``. The
+outline is 219.83 um by 133.14 um.
+
+Floorplan
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - from the bottom up
+   * - core, on one vertical axis
+     - the filter Cf and Cf', the load Rout and Rout', the mirror pair, the rectifier MN1
+       and MN1', the gate resistors Rb and Rb', then Cc (west, mirrored) beside Cc' (east)
+   * - servo, east of the core
+     - a column of Rref, the target's diode row, the amplifier's nfet load, the pfet pair
+       and the tail reference (mirrored); east of it a bank of Rdiode, Rlink, Rupper and
+       Rlower side by side; Cbyp east of the bank
+
+Each group stands in its own closed ring, which is the primitive's own. The mirror pair is
+the array of the library's primitive (doc/primitives.rst, "Mirror pair"): 5 rows of 4
+single-finger units, MP2 at the north-west and south-east corners and MP2' at the other
+two. The layout rule check reads it as one common-centroid group.
+
+Wiring
+~~~~~~
+
+The block's own wires run on met3 (north to south) and met4 (east to west), and stacks of
+vias drop from them onto the primitives' met2 rails and met1 rings.
+
+- ``rfin`` leaves Cc's top plate westward on met4 as the port. Each gate wire runs from its
+  coupling capacitor's bottom plate straight down on met3, through the rail of Rb (or
+  Rb') to that of MN1 (or MN1'). Cc' stands 0.5 um higher than Cc, since the replica's gate
+  rails lie 0.5 um above the main path's in both Rb' and MN1', so both gate wires have the
+  same length and vias.
+- The mirror pair's met3 columns of ``mirror`` and ``refmirror`` run straight up into
+  MN1's and MN1''s drain rails, again with the same length and vias.
+- ``vdet`` runs down from the mirror pair through Rout's rail to Cf's plate and leaves
+  westward as the port. ``vref`` runs down through Rout''s rail, round the filter's east
+  side to Cf''s plate on its south side, and on up to the servo's pair.
+- In the servo, ``vtarget`` is a met4 bus over the bank with drops to Rlink, Rupper and
+  Rlower and one down to the pair. The diode row and the heads of Rdiode and Rlink meet on
+  a met2 link under the bank. ``vbias`` runs east on met4 from the link of Rb and Rb' to
+  Cbyp's plate, and the pair and its load join it on a met3 drop.
+- ``vss`` has a met3 spine west of the core and a met4 bus under the whole block. ``vdd``
+  has a met3 spine between the core and the servo.
+
+The block names the gate nets and the diode nets as its matched paths, and refuses them
+routed unalike. The outputs are not routed alike. ``vref`` is longer and, in the
+extraction, carries 91.5 fF to other nets against 73.3 fF on ``vdet`` (48.6 fF and 40.4 fF
+of it to vss). Both add to Cf' and Cf of 0.30 pF, so vref settles about 6 % slower than
+vdet, and no DC figure depends on it. The
+RF wiring (``rfin`` and the gate wires) keeps at least 5 um from every wire of ``vdet`` and
+``vref``, which ``tests/test_detector_layout.py`` checks.
+
+Every port is a labelled pin in the top cell. The primitives' own ports on inner nets keep
+their names as text labels without pins, so the extracted netlist names those nets as the
+schematic does (``vbias``, ``mirror``, ``vtarget``), and the benches' probes reach them.
+
+Checks of the drawing
+~~~~~~~~~~~~~~~~~~~~~
+
+The signoff 1.6c run ``signoff run signoff/detector.toml --only drc,lvs,pex,lef,rebuilt``
+of 2026-12-21 passed DRC in both decks, LVS with sizes, extraction, LEF and the committed
+views. ``make check-layout`` is clean on the detector. Three planted faults test the
+drawing through ``[[fault]]`` entries of ``signoff/detector.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what its patch does
+     - the check that must fail
+   * - ``filter_cap_short``
+     - a met3 bar joins the vss spine to the drop of vdet under the load, across Cf
+     - ``lvs``
+   * - ``ring_removed``
+     - the mirror pair's ring tap is taken out after it is drawn
+     - ``make check-layout``, which must print "lies in no closed tap ring"
+   * - ``spacing_cut``
+     - the mirror pair's met3 columns stand 0.6 um apart instead of 0.65 um, 0.27 um of
+       space against the 0.3 um of m3.2
+     - ``drc``
+
+The own fault ``bias_dead`` now draws the target's diode in an n-well ring on vss, in the
+layout and the SPICE view alike, so the extracted netlist carries it too. It is judged by
+``startup_vref`` (nine runs) rather than ``offset_vref`` (240 samples), to keep CI within
+its time. All four faults were caught in the run of the section "Results after
+extraction".
+
+Extraction
+~~~~~~~~~~
+
+The rows are judged on Magic's extraction with coupling capacitance (``parasitics =
+"c"``). An extraction with wiring resistance as well (``"rc"``) of the first layout held
+8,780 resistors. One sweep condition on it had run for more than 8 minutes of CPU without
+finishing when it was stopped, and it was not run again. The resistance of the wiring is
+therefore not in the detector's figures. The primitives are extracted with resistance, and
+that is how the mirror pair's contact drop showed in ``pmirrorpair`` (doc/primitives.rst,
+"Mirror pair").
+
+The sweep's time step
+~~~~~~~~~~~~~~~~~~~~~
+
+CI runs the sweep and the loaded sweep at nine conditions each, 18 transients of 36 points.
+At the step of the schematic's bench, 20 ps, one sweep of the extracted detector took
+5.9 min on one core with the target's resistors in 60 um units, and 228 s with the units
+of 120 um (section "Servo target"); at 30 ps it takes 174 s. These times are ngspice 45's
+transient analysis time at tt, 27 C on 2026-12-21, with five runs sharing the 8 cores.
+
+A coarser step or a shorter point was accepted only if its figures lay within 0.05 dB of
+log error and 0.2 dB of range and mdp of a reference sweep at an 8 ps step and twice the
+point length (226 cycles), at tt, 27 C and ss, -40 C, on the extracted netlist. The
+reference is ``benches/detector_sweep_reference.sp``, run by ``make reference-detector``
+through ``signoff/reference/detector.toml``, which CI does not run. It took 19 min a
+condition. The trials below ran on the layout with 60 um units against that layout's
+reference (ngspice 45 with signoff's start-up file, 2026-12-21).
+
+.. list-table:: Trials against the reference, differences in dB
+   :header-rows: 1
+
+   * - step, cycles a point
+     - tt, 27 C: log error, range, mdp
+     - ss, -40 C: log error, range, mdp
+     - verdict
+   * - 30 ps, 113
+     - 0.008, 0.010, 0.014
+     - 0.006, 0.006, 0.009
+     - within
+   * - 40 ps, 113
+     - 0.013, 0.029, 0.024
+     - 0.009, 0.310, 0.013
+     - range out at ss, -40 C
+   * - 30 ps, 100
+     - 0.007, 0.009, 0.013
+     - 0.006, 0.006, 0.009
+     - within, one point unsettled at ss, -40 C as at 113
+   * - 30 ps, 90
+     - one point unsettled
+     - nine points unsettled
+     - the settled test fails
+
+At 40 ps the range at ss, -40 C falls by 0.31 dB. At y - 6 mV the window of the points
+from -18 to +5 dBm qualifies at 30 ps (23.01 dB with its edges) and not at 40 ps, where the
+widest window begins one point higher (22.70 dB). A window of points either qualifies or
+not, so the range moves in such steps. The bench keeps 113 cycles a point and takes 30 ps.
+
+On the final layout ``make reference-detector`` gave log_error 1.049 dB, range 22.37 dB and
+mdp -17.54 dBm at tt, 27 C, and 0.899 dB, 23.01 dB and -18.18 dBm at ss, -40 C
+(``benches/detector_reference.txt``). The bench gave 1.057 dB, 22.35 dB and -17.53 dBm at
+tt, 27 C and 0.905 dB, 23.00 dB and -18.17 dBm at ss, -40 C, within 0.008, 0.010 and
+0.014 dB of the reference. The own rows ``cut_log_error``, ``cut_range`` and ``cut_mdp``
+hold the bench to that record at tt, 27 C on every CI run. Any change to the detector or
+its sweep needs ``make reference-detector`` again, or those rows fail.
+
+Extracted against schematic at tt, 27 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both columns come from ``signoff sim signoff/detector.toml sweep --corner tt --at temp=27``
+on 2026-12-21, once with ``--schematic`` and once on the extracted netlist, with the sweep
+bench as signed off (30 ps step, 113 cycles a point) and the same 36 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic
+     - extracted
+     - difference
+   * - ``log_error``
+     - 0.723 dB
+     - 1.057 dB
+     - +0.334 dB
+   * - ``dynamic_range``
+     - 23.36 dB
+     - 22.35 dB
+     - -1.01 dB
+   * - ``mdp``
+     - -19.00 dBm
+     - -17.53 dBm
+     - +1.48 dB
+   * - ``power``
+     - 0.603 mW
+     - 0.604 mW
+     -
+   * - ``sensitivity`` (stretch)
+     - 6.06 mV/dB
+     - 5.93 mV/dB
+     -
+   * - ``squarelaw`` (own)
+     - 0.711
+     - 0.719
+     -
+
+The log error grows by more than 0.2 dB and the range shrinks by more than 1 dB. To find
+why, the extracted netlist was run again with parts of its parasitics taken out, each
+variant once, with the same deck and ngspice 45 on 2026-12-21.
+
+.. list-table:: The extracted netlist at tt, 27 C with parts of its parasitics removed
+   :header-rows: 1
+
+   * - netlist
+     - log_error, dB
+     - dynamic_range, dB
+     - mdp, dBm
+   * - as extracted
+     - 1.057
+     - 22.35
+     - -17.53
+   * - without the devices' junction areas (ad, as, pd, ps set to 0)
+     - 1.032
+     - 22.40
+     - -18.00
+   * - without any wiring capacitance
+     - 0.776
+     - 23.24
+     - -18.45
+   * - without the wiring capacitance of mirror and refmirror
+     - 0.862
+     - 20.19
+     - -18.28
+   * - without that of rfgate and refgate
+     - 0.960
+     - 22.54
+     - -18.12
+   * - without that of vdet and vref
+     - 1.016
+     - 22.43
+     - -18.03
+   * - without the 7.3 fF between mirror and refmirror alone
+     - 1.024
+     - 22.42
+     - -18.02
+
+The wiring capacitance accounts for 0.28 dB of the 0.33 dB, and the mirror nets carry the
+largest part of it. The mirror node is MN1's drain. The schematic gives it only the
+devices' gate capacitance, and the extraction adds 26 fF of wiring and the drains' junction
+areas. That capacitance takes up more of the RF ripple of MN1's drain current, so the
+drain swings less and MN1 stays in saturation to a higher drive. The compression that
+bends the curve above -18 dBm comes later. Per point, y rises by up to 8.6 % (at -14 and
+-13 dBm) over the schematic's, and the knee stands out more against the line through
+-18 to 0 dBm. The gate nets come next. The 15.8 fF from rfgate to vss divides the gate's
+swing against Cc (0.50 pF) and MN1's gate, and y at -30 dBm falls by 5.1 %, which takes the
+low end of the range up. Both effects are physical; a schematic that leaves out the node capacitances
+cannot show them. Without the mirror nets' capacitance one point of that sweep fails the
+settled test, and the range stops before it at 20.19 dB. With every point taken as
+settled, ``tekmatchcell.measure.detector`` gives 23.03 dB on the same points. The design is left as it is in this issue. Its rows are judged on the
+extracted netlist, and those it misses stand in ``signoff/pending`` with their figures
+(section "What is still open").
 
 How the figures are measured
 ----------------------------
@@ -290,8 +554,105 @@ check first took every point up to -24 dBm, which read 0.685 on the trial of thi
 A ``startup`` bench ramps VDD from 0 V at each corner with the RF off, and two own rows hold
 Vref and the supply current at its end inside the same bounds.
 
-Results
--------
+Results after extraction
+------------------------
+
+All figures in this section come from the signoff 1.6c run of ``signoff run
+signoff/detector.toml`` on 2026-12-21 in issue 11, on 8 cores with nothing else running,
+on the extracted netlist at the nine conditions. The whole run took 11 min 46 s (77.6 min
+of CPU), its spec group 684 s and its faults 20 s. DRC, LVS, extraction, the LEF, the
+committed views and the four faults passed.
+
+.. list-table:: Locked rows after extraction, at the nine conditions
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - span
+     - status
+   * - ``log_error``
+     - at most 1.0 dB
+     - 1.329 dB
+     - tt, 125 C
+     - 0.905 to 1.329 dB
+     - missed at six conditions
+   * - ``dynamic_range``
+     - at least 18 dB
+     - 21.36 dB
+     - tt, 125 C
+     - 21.36 to 23.00 dB
+     - met
+   * - ``mdp``
+     - at most -18 dBm
+     - -17.03 dBm
+     - tt, 125 C
+     - -18.17 to -17.03 dBm
+     - missed at four conditions
+   * - ``offset``
+     - within 6 mV
+     - 161.1 mV
+     - ss, -40 C, 40 samples
+     - -150.7 to +161.1 mV
+     - out of reach
+   * - ``power``
+     - at most 1.0 mW
+     - 0.771 mW
+     - ff, 125 C
+     - 0.497 to 0.771 mW
+     - met
+
+.. list-table:: Log error and mdp after extraction, each condition
+   :header-rows: 1
+
+   * - condition
+     - log_error, dB
+     - mdp, dBm
+   * - tt, -40 C
+     - 0.940
+     - -18.12
+   * - tt, 27 C
+     - 1.057
+     - -17.53
+   * - tt, 125 C
+     - 1.329
+     - -17.03
+   * - ss, -40 C
+     - 0.905
+     - -18.17
+   * - ss, 27 C
+     - 1.012
+     - -18.04
+   * - ss, 125 C
+     - 1.317
+     - -17.05
+   * - ff, -40 C
+     - 0.928
+     - -18.15
+   * - ff, 27 C
+     - 1.025
+     - -18.02
+   * - ff, 125 C
+     - 1.146
+     - -17.30
+
+The extracted design misses the log error by up to 0.33 dB and the mdp by up to 0.97 dB,
+worst where the schematic had least margin, at 125 C. The cause at tt, 27 C is the one of
+the section "Layout": the mirror and gate nodes' capacitance delays the compression above
+-18 dBm and lowers the low end. Both rows stay in ``signoff/pending`` with these figures.
+
+The stretch rows: ``sensitivity`` 4.11 mV/dB at ff, 125 C (missed), ``settling`` 14.7 ns at
+ss, -40 C (met), ``loaded_log_error`` 2.77 dB at ss, -40 C (missed), ``loaded_mdp`` with no
+window of 18 dB at any condition (missed), and ``area`` 29,268 um^2 (missed, against
+10,000 um^2). Every own row is met: ``squarelaw`` 0.719, the three rows against the
+reference sweep (0.008, 0.010 and 0.014 dB), the two paths of the sweep (2.1e-6 mV and
+9.6e-9 dB at most), ``offset_vref`` 0.891 to 1.198 V, ``offset_supply`` 200 to 396 uA,
+``startup_vref`` 0.899 to 1.189 V, ``startup_supply`` 209 to 385 uA and
+``servo_overshoot`` 0.006 %.
+
+Results on the schematic
+------------------------
 
 All figures below come from the signoff 1.6c run of ``signoff run signoff/detector.toml``
 on 2026-12-21 in issue 10, on 8 cores, on the schematic. Its spec group took 13 min 14 s
@@ -711,8 +1072,8 @@ the bias law and the added devices went, as first drawn, to a reviewer as an arc
 change, and its findings are A1 to A5 of doc/design_review.rst. The steps after it (the
 low-threshold pair, the larger Cbyp and tail) were not put to a second review.
 
-The layout needs the mirror pair's units drawn as finger pairs that share a drain, as
-every transistor row of the library is. A unit of two fingers is at least 0.84 um wide,
+Before the mirror pair had a drawing of its own, every transistor row of the library drew
+finger pairs that share a drain. A unit of two fingers is at least 0.84 um wide,
 so the same W/L as the 0.44 by 0.5 um unit takes a channel of about 1 um. A trial with
 units of 0.88 by 1.0 um (``l_diode_um`` of 1.0), run through the same sweep bench at the
 nine conditions on 2026-12-21, gives log error 5.30 dB, mdp -14.05 dBm and range
@@ -746,9 +1107,9 @@ through the same bench on 2026-12-21.
      - 9 of 9
 
 The compression of MP3 depends on its channel length as well as on W/L, and only the
-narrow unit of 0.44 by 0.5 um meets the rows so far. The mirror pair's layout is therefore
-a design step of its own: single-finger units with their own diffusion, or a new sizing of
-the mirror with a unit that two fingers can draw.
+narrow unit of 0.44 by 0.5 um meets the rows on the schematic. The layout therefore keeps
+that unit and draws it as a single finger, in rows where unlike drains face each other
+across isolation fingers (doc/primitives.rst, "Mirror pair"; section "Layout").
 
 The offset row stays out of reach in every design, for the reason of its budget. Three
 designs ran the offset bench as attempts, 40 samples at tt, ss and ff, each at -40 and
@@ -847,13 +1208,11 @@ and fast crossings, where the knee sits lowest.
 What is still open
 ------------------
 
-Every locked row is judged on the schematic. The offset stays out of reach and stands in
-``signoff/pending`` as ``detector:spec:offset/schematic`` with its three attempts. The
-locked rows themselves stay open until the detector is laid out and extracted. signoff
-also fails the layout item of each own row while the cell has no layout, so those items
-are listed as ``tool:`` rows until the layout exists, and their schematic items keep
-gating CI. The crossings above, the layout, its faults and the replica fault are not built
-yet. The library draws the servo's low-threshold pair (``pdiffpair``, doc/primitives.rst)
-and assembles blocks of placed primitives (doc/primitives.rst, "Assembling a block"). It
-also draws the single resistors, capacitors and the target network's diode. The mirror pair
-has no drawing yet (section "Design study").
+The detector is laid out, clean in DRC, LVS and the layout rule check, and judged on its
+extracted netlist. After extraction it misses ``log_error`` and ``mdp`` at the hot and
+typical conditions (section "Results after extraction"), and the offset stays out of reach
+with its three attempts. The three rows stand in ``signoff/pending`` with their figures.
+The design has not been tuned against the extracted netlist yet. The replica fault
+``replica_pfet_wider`` is not planted, and the crossings have run on the schematic only
+(section "Crossings"). The extraction holds coupling capacitance but no wiring
+resistance (section "Layout").

@@ -59,7 +59,13 @@ itself with gdstk on the kit's layers. No kit cell or PCell is copied.
      - a block of two nfet differential pairs, the right one mirrored, whose tails and rings
        are joined by met3 trunks (section "Assembling a block")
      - each pair's fingers 1 um wide and 0.5 um long, 4 fingers a device
-     - 22.52 by 10.015
+     - 22.52 by 10.185
+   * - ``pmirrorpair``
+     - two matched pfet mirrors 1:4 in the shape of the detector's MP2/MP3 and MP2'/MP3',
+       one 5 by 4 array of single-finger units whose four centroids coincide, n-well with an
+       n+ tap ring (section "How the cells are drawn", "Mirror pair")
+     - units 0.44 um wide and 0.5 um long, 2 in each diode and 8 in each output
+     - 9.09 by 20.97
 
 The outlines are the LEF sizes that ``make`` builds.
 
@@ -199,6 +205,21 @@ MIM array
   Ca that of Cb turned half a turn. Each dummy's top plate reaches the bottom plate through
   a via3 beside it.
 
+Mirror pair
+  A ``MirrorPair`` (the detector's MP2, MP3, MP2' and MP3') is an array of single-finger
+  units, one row of the order on each diffusion. A row reads a dummy, then for each two
+  units S u D, an isolation finger, D u S, and a dummy again. The drains of two unlike units
+  so face each other across an isolation finger whose gate is on the supply, and a dummy
+  between two source strips parts the pairs and closes the ends. Every unit has a source
+  strip of its own: with two units on one source strip, that strip's single contact carried
+  twice the current, and the units in the middle of each row read about 2 % less than those
+  at its ends in the extracted ``pmirrorpair`` (mirror bench at ff, -40 C, 2026-12-21). Above
+  each row run four met2 rails, the two diodes' lowest, and every unit's drain and gate
+  reach them by met1 strips that cross all four. One met3 column for each net joins its
+  rails over all rows, the main path's on the west side and the replica's mirrored on the
+  east. The isolation fingers are off pfets between two signal nets. The SPICE view lists
+  them as ``MPiso`` lines, one for each pair of nets.
+
 Single capacitor, resistor and diode
   A ``Capacitor`` of the detector (Cc, Cc', Cbyp) is its capm units in one row on one met3
   sheet, each with a via3 array and a met4 plate, the plates joined by a met4 bus that is
@@ -238,10 +259,11 @@ of part.
      - an instance name, a primitive's description, the lower left corner in nm on the 5 nm
        grid, and an orientation (``R0``, ``MX``, ``MY`` or ``R180``)
    * - ``Wire``
-     - a net, a layer (met1, met2 or met3) and a rectangle in nm
+     - a net, a layer (met1 to met4) and a rectangle in nm
    * - ``Via``
-     - a net, ``via1`` or ``via2``, and its centre; it draws the cut and a square pad on both
-       of its metals
+     - a net, ``via1``, ``via2`` or ``via3``, and its centre; it draws the cut and a square
+       pad on both of its metals, 0.5 um on met3 and met4 so that a pad alone keeps the
+       least area of m3.6
    * - ``Block``
      - the instances, wires and vias, and the pins, each a ``Wire`` that the top cell
        labels as a port
@@ -249,14 +271,20 @@ of part.
 You rename each primitive's nets to the block's nets before you place it, so that its own
 rails already carry the block's names. ``block.trunk(net, pins, level)`` joins pins of one
 net by a met3 trunk at one height with a drop of the same width and the same vias to each
-pin, so that matched paths get alike wiring. ``block.draw`` places the drawings, refuses
+pin, so that matched paths get alike wiring. ``block.path(net, layer, points)`` draws a
+straight or bent run on one layer through its points, and ``block.stack(net, x, y, low,
+high)`` the vias from one metal up to another at one place. ``block.draw`` places the drawings, refuses
 overlapping instances, a wire or via that touches metal of another net, and a net whose
 pins its wires and vias do not join, each by name, and then draws the wiring. A block
 also names the pairs of nets that carry matched paths (``alike``, such as vdet and vref).
 It refuses a pair whose wires differ in layers, in length on a layer by more than one grid
 step, or in the count of vias of each kind. The block's
 SPICE view (``spice.block``) lists each instance's devices under names prefixed by the
-instance's name.
+instance's name. In the top cell each port is a labelled pin. An instance's own port on
+an inner net of the block keeps its name as a text label without a pin, so that the
+extracted netlist names that net as the schematic does.
+
+The power detector is the first block drawn this way (doc/power_detector.rst, "Layout").
 
 ``blocks/primitives/pairblock.py`` builds the example ``pairblock``: two nfet pairs side by
 side, the right one mirrored, with the tail trunk above them and the vss trunk below. It is
@@ -448,6 +476,13 @@ moved the samples of the cells after it: ``res_match`` reads -3.72 to +3.78 % an
 ``mim_match`` -0.204 to +0.171 % in that run. ``pairblock`` has no bench. DRC, LVS and the
 layout rule check judge it.
 
+The mirror pair ``pmirrorpair`` joined later in issue 11, and the ``mirror`` bench measures
+both of its 1:4 mirrors. With it, ``mirror_ratio`` is worst at 0.491 % (the replica's
+mirror, ff, -40 C) and spans 0.373 to 0.491 % over the nine conditions, in the
+``signoff run signoff/primitives.toml`` of 2026-12-21 that ended in SIGNOFF PASS. The two
+earlier mirrors read as in the table. The match bench does not hold the mirror pair, so the
+mismatch rows are unchanged.
+
 Two stretch rows miss in the run of issue 8, and three in that of issue 11.
 
 - ``res_match`` misses as the sizing predicted. The resistors of ``rpair`` have 40 um^2
@@ -602,8 +637,14 @@ The low-threshold pfet pair ``pdiffpair`` came later, in issue 11, and ran at th
 crossings with ``make crossings-primitives`` on 2026-12-21. Its offset is 0.078 mV at
 ``slow_cold_low``, 0.073 mV at ``fast_hot_low``, 0.076 mV at ``slow_mos_fast_rc`` and
 0.075 mV at ``fast_mos_slow_rc``, and ``diffpair_twice`` stays at 5e-8 mV or less. In the
-same run the other cells' systematic figures equal those above to the digits shown. The
-n-way resistor array is not built yet. It runs at the crossings when it is added, and the
+same run the other cells' systematic figures equal those above to the digits shown.
+
+The mirror pair ``pmirrorpair`` came in the same issue and ran at the four crossings with
+``make crossings-primitives`` on 2026-12-21, with the ``mirror`` bench measuring both of
+its 1:4 mirrors at 25 uA a diode. Its worse mirror, the replica's, reads 0.442 % at
+``slow_cold_low``, 0.418 % at ``fast_hot_low``, 0.407 % at ``slow_mos_fast_rc`` and
+0.454 % at ``fast_mos_slow_rc``, against 1.0 %. The other cells' figures in that run equal
+those above to the digits shown. The n-way resistor array is not built yet. It runs at the crossings when it is added, and the
 open row ``unbuilt:run:crossings_primitives`` names it until then.
 
 The layout rule check
@@ -687,8 +728,11 @@ of a ring at a point inside its tap.
 
 A finger joins the SPICE MOS line of its kind whose gate net is the finger's and whose
 source and drain nets are the finger's, in either order. A resistor body joins the SPICE
-poly resistor whose two nets are its two head nets, in either order. A capm joins the SPICE
-MIM line whose top net is the capm's and whose bottom net is the met3's.
+poly resistor whose two nets are its two head nets, in either order, and whose w and l
+are the body's sides within 5 nm. A capm joins the SPICE MIM line whose top net is the
+capm's and whose bottom net is the met3's, with its w and l within 5 nm likewise. The size
+tells apart chains whose ends are all unlabelled, such as the detector's target resistors,
+which meet at inner nets.
 
 A labelled net stands for the SPICE net of its name. An unlabelled net is learnt from the
 SPICE. It may stand for a SPICE net that is no port and no label, once one SPICE device
@@ -986,8 +1030,11 @@ unit moved north or south by 40 nm passes, by 48 nm fails).
 Known weaknesses
 ~~~~~~~~~~~~~~~~
 
-The check has four known weaknesses. Each has a case that the product code gets wrong,
-kept in the tests as a strict expected failure and listed in ``tests/cases/MISSES.md``.
+The check has three known weaknesses. Each has a case that the product code gets wrong,
+kept in the tests as a strict expected failure and listed in ``tests/cases/MISSES.md``. A
+fourth, every capm of a cell read as one array, is mended: capms within 2 um of each other
+form one array, and each array that holds a matched group is judged by its own edge
+(case ``b_two_arrays_mimcase``).
 
 .. list-table:: Known weaknesses of the layout rule check
    :header-rows: 1
@@ -1009,15 +1056,13 @@ kept in the tests as a strict expected failure and listed in ``tests/cases/MISSE
        stops with an error.
      - ``clean_parallel_rpair``
      - ``test_symmetric_internal_nets_are_joined``
-   * - Every capm of a cell is read as one array. A second array in the same cell is judged
-       only by the whole's outer edge, so its own edge units need not be dummies.
-     - ``b_two_arrays_mimcase``
-     - ``test_each_mim_array_has_its_own_edge``
 
 Rule (d) has limits of its own, with no case. It judges the implant over the ring's tap,
 not whether an n+ tap lies in n-well. It takes the ring net of a MIM line from the one port
 that no device line names, so a cell with such a line and a second unused port, such as a
-deep n-well port, is an error. Pieces of metal that carry the same label are one net by
+deep n-well port, is an error. In a block, where every port is named, it takes the one bulk
+net of the nfet lines, the substrate's, and a block whose nfets have two bulk nets is an
+error. Pieces of metal that carry the same label are one net by
 name, so an open between two such pieces is not found.
 
 

@@ -70,7 +70,10 @@ def test_a_routed_block_draws_its_ports_and_mirrors_the_right_instance():
     wires, vias = _joined((left, right))
     pin = _pin(left, "out_left")
     d = block.draw(Block("two", (left, right), wires, vias, (Wire("out_left", "met2", pin.x0, pin.y0, pin.x1, pin.y1),)))
-    assert [label.net for label in d.labels] == ["out_left"]
+    assert [label.net for label in d.labels if label.port] == ["out_left"]
+    # the instances' other ports stay named as text alone
+    assert {label.net for label in d.labels if not label.port} >= {"in_left", "tail", "refout_left"}
+    assert "out_left" not in {label.net for label in d.labels if not label.port}
     # MY puts the right pair's first gate rail at its right end
     left_in = _pin(left, "in_left")
     right_in = _pin(right, "ref_left")
@@ -155,3 +158,24 @@ def test_matched_paths_with_other_vias_are_refused():
     with pytest.raises(UnitError, match="1 via1, 1 via2"):
         Block("two", (left, right), wires_a + wires_b, vias_a + vias_b + extra, (),
               alike=(("out_left", "refout_left"),))
+
+
+def test_a_path_runs_half_a_width_past_each_point_and_refuses_a_bend_without_a_corner():
+    wires = block.path("n", "met3", [(0, 0), (0, 1000), (2000, 1000)])
+    assert [(w.x0, w.y0, w.x1, w.y1) for w in wires] == [(-250, -250, 250, 1250), (-250, 750, 2250, 1250)]
+    assert block.path("n", "met4", [(0, 0), (1000, 0)], 400)[0].y1 == 200
+    with pytest.raises(UnitError, match="not straight"):
+        block.path("n", "met3", [(0, 0), (1000, 1000)])
+
+
+def test_a_stack_gives_one_via_a_layer_and_refuses_to_run_down():
+    assert [v.kind for v in block.stack("n", 0, 0, "met1", "met4")] == ["via1", "via2", "via3"]
+    assert [v.kind for v in block.stack("n", 0, 0, "met3", "met4")] == ["via3"]
+    with pytest.raises(UnitError, match="met4 is not below met2"):
+        block.stack("n", 0, 0, "met4", "met2")
+
+
+def test_a_lone_pad_of_a_stack_keeps_the_least_area_of_met3():
+    # m3.6: 0.24 um^2; a via2 and a via3 at one place leave a met3 pad of their own
+    pads = [r for v in block.stack("n", 0, 0, "met2", "met4") for r in v.rects() if r.layer == block.LAYERS["met3"]]
+    assert all(r.width * r.height >= 240_000 for r in pads)

@@ -303,7 +303,8 @@ def test_sweep_deck_follows_the_sizing():
     import re
     sys.path.insert(0, str(ROOT))
     from blocks.power_detector import sizing
-    deck = (ROOT / "benches" / "detector_sweep_common.sp").read_text()
+    deck = "\n".join((ROOT / "benches" / name).read_text()
+                     for name in ("detector_schedule.sp", "detector_sweep_common.sp"))
     params = dict(re.findall(r"(\w+)=([\w.]+)", " ".join(line for line in deck.splitlines() if line.startswith(".param"))))
     assert int(params["point_cycles"]) == sizing.point_cycles(sizing.SIZED)
     assert float(params["tau_max"].rstrip("n")) == pytest.approx(sizing.tau_max_s(sizing.SIZED) * 1e9, abs=5e-3)
@@ -312,3 +313,23 @@ def test_sweep_deck_follows_the_sizing():
     assert float(params["rect_w"]) == pytest.approx(rectifier.device.w.um * fingers)
     assert float(params["rect_l"]) == pytest.approx(rectifier.device.l.um)
     assert int(params["rect_nf"]) == fingers
+
+
+def _params(name: str) -> dict[str, str]:
+    import re
+    deck = (ROOT / "benches" / name).read_text()
+    return dict(re.findall(r"(\w+)=([\w.]+)", " ".join(line for line in deck.splitlines() if line.startswith(".param"))))
+
+
+def test_the_reference_sweep_has_twice_the_points_length_at_an_8_ps_step():
+    print("schedule of the reference sweep against the bench's")
+    bench, reference = _params("detector_schedule.sp"), _params("detector_sweep_reference.sp")
+    assert int(reference["point_cycles"]) == 2 * int(bench["point_cycles"])
+    assert reference["tstep"] == "8p" and bench["tstep"] == "30p"
+    assert reference["tau_max"] == bench["tau_max"]
+
+
+@pytest.mark.parametrize("deck", ["detector_sweep.sp", "detector_loaded.sp"])
+def test_both_sweeps_take_the_one_schedule(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert text.index(".include detector_schedule.sp") < text.index(".include detector_sweep_common.sp")

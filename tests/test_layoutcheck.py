@@ -583,8 +583,5 @@ def test_two_arrays_case_has_two_met3_sheets(written):
     assert sheets.count() == 2
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="all capm of a cell are read as one array: the second array's west "
-                   "edge lies inside the whole's and passes")
 def test_each_mim_array_has_its_own_edge(written):
     assert rules(written, "b_two_arrays_mimcase") == ["b", "b"]

@@ -35,11 +35,11 @@ def test_mirror_pair_order_shares_one_centroid(diode_units, ratio):
     assert all(row[0] == row[-1] == "D" for row in order)
 
 
-def test_detector_mirror_is_four_by_five_with_diodes_on_opposite_diagonals():
+def test_detector_mirror_is_five_by_four_with_diodes_on_opposite_diagonals():
     order = mirrorpair.centroid_order(2, 4)
     core = [row[1:-1] for row in order]
-    assert (len(core), len(core[0])) == (4, 5)
-    assert core[0][0] == core[3][4] == "a" and core[0][4] == core[3][0] == "b"
+    assert (len(core), len(core[0])) == (5, 4)
+    assert core[0][0] == core[4][3] == "a" and core[0][3] == core[4][0] == "b"
 
 
 def test_odd_diode_units_are_refused():
@@ -143,10 +143,11 @@ def test_target_shares_by_hand():
 
 def test_target_lengths_by_hand():
     # link 122 um; the conductance sum is 1 / (122 * 0.8186) per um, so upper is
-    # 122 * 0.8186 / 0.12256 = 814.9 um in 7 units and lower 122 * 0.8186 / 0.05882 = 1698 um in 15
+    # 122 * 0.8186 / 0.12256 = 814.9 um in 7 units and lower 122 * 0.8186 / 0.05882 = 1698 um in
+    # 15, each unit at most 120 um; the link takes 3 units, an odd count
     network = sizing.CELL.target
     assert network.link.units * network.link.l.um == pytest.approx(122.0, abs=0.01)
-    assert (network.upper.units, network.lower.units, network.load.units) == (7, 15, 2)
+    assert (network.upper.units, network.lower.units, network.load.units, network.link.units) == (7, 15, 2, 3)
     assert network.upper.units * network.upper.l.um == pytest.approx(814.9, rel=2e-3)
     assert network.lower.units * network.lower.l.um == pytest.approx(1698.0, rel=2e-3)
 
@@ -214,3 +215,11 @@ def test_headroom_deck_takes_the_corner_models():
     deck = servo_headroom.deck("ss", -40, 1.62)
     assert "parameters_res_high.spice" in deck and "res_high__cap_high.spice" in deck
     assert ".temp -40" in deck and "Vsupply vdd 0 1.62" in deck
+
+
+@pytest.mark.parametrize("length_um, apart, units", [(122.0, False, 2), (122.0, True, 3), (240.0, True, 3),
+                                                     (120.0, True, 1), (360.5, True, 5), (360.5, False, 4)])
+def test_a_resistor_whose_heads_lie_apart_takes_an_odd_count_of_units(length_um, apart, units):
+    resistor = sizing.target_resistor("r", length_um, "p", "n", apart=apart)
+    assert resistor.units == units
+    assert resistor.units * resistor.l.um == pytest.approx(length_um, abs=0.005 * units)

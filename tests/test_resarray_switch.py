@@ -91,3 +91,20 @@ def test_switch_drawing_labels_every_port_and_has_a_deep_nwell():
     assert d.on(switch.DNWELL)
     x0, y0, x1, y1 = d.bbox(switch.DNWELL)
     assert min(x1 - x0, y1 - y0) >= switch.DNWELL_2
+
+
+def test_a_link_on_a_port_is_labelled_and_one_on_the_ring_is_joined_to_it():
+    # the detector's Rb and Rb' share vbias at one end; Rout and Rout' share vss
+    from tekmatchcell.describe import Ring
+    from tekmatchcell.tech import sky130 as t
+    ring = Ring(nm(290), nm(450), "vss")
+    shared = replace(resarray.describe("bias", nm(2000), nm(4000), 2, 2, ring), pa="vbias", pb="vbias",
+                     na="g1", nb="g2")
+    d = resarray.draw(shared)
+    assert sorted(label.net for label in d.labels) == ["g1", "g2", "vbias", "vss"]
+    to_ring = replace(shared, name="load", pa="out1", pb="out2", na="vss", nb="vss")
+    d = resarray.draw(to_ring)
+    link = next(label.pin for label in d.labels if label.net == "vss" and label.pin.layer == t.MET2)
+    # the link runs west over the ring and drops onto its met1 by a via1
+    assert any(r.layer == t.MET2 and r.y0 == link.y0 and r.x0 < link.x0 for r in d.rects)
+    assert any(r.layer == t.VIA1 and link.y0 < r.y0 and r.y1 < link.y1 for r in d.rects)

@@ -175,7 +175,9 @@ def test_pfet_cells_exist():
 @pytest.mark.parametrize("side", Side, ids=lambda s: s.value)
 @pytest.mark.parametrize("name", CELLS)
 def test_every_rect_on_grid_inside_a_boundary_at_the_origin(name, side):
-    d = build_views.draw(replace(CELLS[name], pin_side=side))
+    # a cell with no pin side (the mirror pair, its joiners on both sides) is drawn as it is
+    cell = CELLS[name]
+    d = build_views.draw(replace(cell, pin_side=side) if hasattr(cell, "pin_side") else cell)
     assert all(v % GRID_NM == 0 for r in d.rects for v in box_of(r))
     (boundary,) = d.on(t.PR_BOUNDARY)
     assert (boundary.x0, boundary.y0) == (0, 0)

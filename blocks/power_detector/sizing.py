@@ -26,7 +26,9 @@ WEAK_INVERSION_GM_ID = 28.0         # 1/V, the most that gm/Id reaches, 1 / (n k
 DIODE_NODE_V = 0.981                # at 27 C
 DIODE_NODE_RISE_V_PER_K = 2.04e-3   # its mean slope from -40 to 125 C
 TARGET_RES_W_UM = 1.0
-TARGET_UNIT_MAX_UM = 120.0          # longest unit of the target's resistors
+# Longest unit of the target's resistors. Each unit is one nonlinear resistor model in every
+# simulation, so fewer, longer units run faster: 60 um units made the sweep 55 % slower.
+TARGET_UNIT_MAX_UM = 120.0
 REFERENCE_VSG_V = 1.0               # the tail reference's pfet diode, an estimate (the tail gets 3.7 to 9.5 uA)
 
 # Corner factors of R and C over tt, from the model (doc/power_detector.rst, "Sizing")
@@ -36,6 +38,7 @@ C_FACTOR = {"tt": 1.0, "ss": 1.115, "ff": 0.890}
 
 RING = Ring(nm(290), nm(300), "vss")
 NWELL_RING = Ring(nm(290), nm(300), "vdd")
+RES_RING = Ring(nm(290), nm(450), "vss")      # a resistor array's tap keeps poly.9 from its bodies
 
 
 @dataclass(frozen=True)
@@ -109,7 +112,7 @@ def size(targets: Targets = Targets()) -> Sized:
 
     # Rout and Rout': two units each, ABBA
     r_unit = t.r_out_ohm / 2
-    load = resarray.describe("load", nm(2000), rounded(r_unit / SHEET_OHM * 2), 2, 2, RING)
+    load = resarray.describe("load", nm(2000), rounded(r_unit / SHEET_OHM * 2), 2, 2, RES_RING)
     load = _renamed(load, pa="vdet", na="vss", pb="vref", nb="vss")
 
     # Cf and Cf': Rout Cf = tau_out
@@ -122,12 +125,14 @@ def size(targets: Targets = Targets()) -> Sized:
     c_c = 1 / (2 * math.pi * F_RF_HZ * t.coupling_ohm)
     cc_side = rounded(mim_side_um(c_c), up=True)
     coupling = Capacitor("coupling", cc_side, cc_side, 1, "rfin", "rfgate")
-    replica_coupling = Capacitor("replica_coupling", cc_side, cc_side, 1, "refgate", "vss")
+    # Cc' has MN1''s gate on its bottom plate, as Cc has MN1's, so both gates see the plate's
+    # parasitics alike
+    replica_coupling = Capacitor("replica_coupling", cc_side, cc_side, 1, "vss", "refgate")
 
     # Rb and Rb': Rb (Cc + Cg) a fraction of Rout Cf
     c_g = COX_F_PER_UM2 * rectifier.device.w.um * 2 * pairs * rectifier.device.l.um
     r_b = t.gate_tau_fraction * t.tau_out_s / (mim_f(cc_side) + c_g)
-    gate_bias = resarray.describe("gate_bias", nm(2000), rounded(r_b / 2 / SHEET_OHM * 2), 2, 2, RING)
+    gate_bias = resarray.describe("gate_bias", nm(2000), rounded(r_b / 2 / SHEET_OHM * 2), 2, 2, RES_RING)
     gate_bias = _renamed(gate_bias, pa="vbias", na="rfgate", pb="vbias", nb="refgate")
 
     # Servo: target network, pfet pair, nfet load, pfet tail from a resistor reference
@@ -165,8 +170,12 @@ def target_shares(targets: Targets) -> dict[str, float]:
     return shares
 
 
-def target_resistor(name: str, length_um: float, p: str, n: str) -> Resistor:
+def target_resistor(name: str, length_um: float, p: str, n: str, apart: bool = False) -> Resistor:
+    """Units of at most TARGET_UNIT_MAX_UM in series. With apart set, an odd count, so that
+    the two heads lie at opposite ends of the row: a narrow row has no room for two drops."""
     units = math.ceil(length_um / TARGET_UNIT_MAX_UM)
+    if apart and units % 2 == 0:
+        units += 1
     return Resistor(name, rounded(TARGET_RES_W_UM), rounded(length_um / units), units, p, n, "vss")
 
 
@@ -178,7 +187,7 @@ def target_network(targets: Targets) -> TargetNetwork:
         "target", Mos("pfet", nm(2000), nm(500)), targets.target_diode_units, NWELL_RING,
         target_resistor("target_load", targets.target_load_um, "diode", "vss"),
         target_resistor("target_upper", lengths["upper"], "vdd", "vtarget"),
-        target_resistor("target_link", lengths["link"], "vtarget", "diode"),
+        target_resistor("target_link", lengths["link"], "vtarget", "diode", apart=True),
         target_resistor("target_lower", lengths["lower"], "vtarget", "vss"))
 
 

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 
 from tekmatchcell.describe import DiffPair, Mirror, Mos, Ring, Side
-from tekmatchcell.primitives import diffpair, mimarray, mirror, resarray, switch
+from tekmatchcell.primitives import diffpair, mimarray, mirror, mirrorpair, resarray, switch
 from tekmatchcell.units import Current, Length, nm, ua
 
 # Gate-voltage mismatch constants, from `make avt`
@@ -104,8 +104,14 @@ SWITCHES = (switch.describe("nswitch", Mos("nfet", nm(5000), nm(150)), 8,
 # MIM pair shaped as the detector's Cf/Cf', ABBA over BAAB in a ring of dummies
 MIMARRAYS = (mimarray.describe("mimpair", nm(5000), nm(5000), 4, Ring(nm(290), nm(300), "vss")),)
 
+# Mirror pair shaped as the detector's MP2/MP3 and MP2'/MP3': 1:4, two single-finger units
+# of 0.44 by 0.5 um in each diode, a 5 by 4 common-centroid array
+MIRROR_PAIRS = (mirrorpair.describe("pmirrorpair", Mos("pfet", nm(440), nm(500)), 1, 4, 2,
+                                    Ring(RING["width"], RING["clearance"], "vdd"),
+                                    ("in_a", "out_a", "in_b", "out_b")),)
+
 CELLS = (tuple(describe(t) for t in TARGETS) + tuple(describe_pair(t) for t in PAIR_TARGETS)
-         + PFET_PAIRS + RESARRAYS + SWITCHES + MIMARRAYS)
+         + PFET_PAIRS + RESARRAYS + SWITCHES + MIMARRAYS + MIRROR_PAIRS)
 
 if __name__ == "__main__":
     for target, cell in zip(TARGETS, CELLS):

@@ -3,22 +3,29 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .describe import CapArray, Capacitor, DiffPair, Diode, Mirror, ResArray, Resistor, SwitchDevice
+from .describe import CapArray, Capacitor, DiffPair, Diode, Mirror, MirrorPair, ResArray, Resistor, SwitchDevice
 from .draw.shapes import Drawing, Label, Rect
-from .primitives import capacitor, diffpair, diode, mimarray, mirror, resarray, resistor, switch
+from .primitives import capacitor, diffpair, diode, mimarray, mirror, mirrorpair, resarray, resistor, switch
 from .tech import sky130 as t
 from .units import GRID_NM, UnitError
 
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
-LAYERS = {"met1": t.MET1, "met2": t.MET2, "met3": t.MET3}
-# Each via: its cut, the layer below and above, the cut's size and the pad around it
+LAYERS = {"met1": t.MET1, "met2": t.MET2, "met3": t.MET3, "met4": t.MET4}
+# Each via: its cut, the layer below and above, the cut's size and the pad around it on
+# each. A pad on met3 or met4 is 0.5 um square, so that a pad alone in a stack keeps the
+# least area of m3.6 and m4.4a.
+STACK_PAD_NM = (500 - 200) // 2
 VIAS = {
-    "via1": (t.VIA1, t.MET1, t.MET2, t.VIA_1A, t.VIA_5A),
-    "via2": (t.VIA2, t.MET2, t.MET3, t.VIA2_1A, t.VIA2_4A),
+    "via1": (t.VIA1, t.MET1, t.MET2, t.VIA_1A, t.VIA_5A, t.VIA_5A),
+    "via2": (t.VIA2, t.MET2, t.MET3, t.VIA2_1A, t.VIA2_4A, STACK_PAD_NM),
+    "via3": (t.VIA3, t.MET3, t.MET4, t.VIA3_1, STACK_PAD_NM, STACK_PAD_NM),
 }
+STACK = ("met1", "met2", "met3", "met4")
+# Width of a block's own wires on each layer: a via's pad, so a wire ends in one
+WIRE_NM = {"met1": 320, "met2": 370, "met3": 500, "met4": 500}
 DRAWERS = {Mirror: mirror.draw, DiffPair: diffpair.draw, ResArray: resarray.draw,
            SwitchDevice: switch.draw, CapArray: mimarray.draw, Capacitor: capacitor.draw,
-           Resistor: resistor.draw, Diode: diode.draw}
+           Resistor: resistor.draw, Diode: diode.draw, MirrorPair: mirrorpair.draw}
 
 
 @dataclass(frozen=True)
@@ -72,11 +79,11 @@ class Via:
             raise UnitError(f"via of {self.net}: {self.kind!r} is not one of {sorted(VIAS)}")
 
     def rects(self) -> list[Rect]:
-        cut, below, above, size, pad = VIAS[self.kind]
-        half, reach = size // 2, size // 2 + pad
+        cut, below, above, size, pad_below, pad_above = VIAS[self.kind]
+        half, low, high = size // 2, size // 2 + pad_below, size // 2 + pad_above
         return [Rect(cut, self.x - half, self.y - half, self.x + half, self.y + half, self.net),
-                Rect(below, self.x - reach, self.y - reach, self.x + reach, self.y + reach, self.net),
-                Rect(above, self.x - reach, self.y - reach, self.x + reach, self.y + reach, self.net)]
+                Rect(below, self.x - low, self.y - low, self.x + low, self.y + low, self.net),
+                Rect(above, self.x - high, self.y - high, self.x + high, self.y + high, self.net)]
 
 
 @dataclass(frozen=True)
@@ -142,8 +149,7 @@ def trunk(net: str, pins: list[Rect], level: int) -> tuple[tuple[Wire, ...], tup
     and vias, so pins of matched devices reached alike get alike wiring."""
     if level % GRID_NM:
         raise UnitError(f"trunk of {net}: level {level} nm is off the {GRID_NM} nm grid")
-    half = t.VIA2_1A // 2 + t.M3_4
-    half += (-half) % GRID_NM
+    half = t.VIA2_1A // 2 + STACK_PAD_NM
     points, vias = [], []
     for pin in pins:
         if pin.layer not in (t.MET1, t.MET2):
@@ -157,6 +163,26 @@ def trunk(net: str, pins: list[Rect], level: int) -> tuple[tuple[Wire, ...], tup
     xs = [x for x, _ in points]
     wires.append(Wire(net, "met3", min(xs) - half, level - half, max(xs) + half, level + half))
     return tuple(wires), tuple(vias)
+
+
+def path(net: str, layer: str, points: list[tuple[int, int]], width: int | None = None) -> tuple[Wire, ...]:
+    """A rectilinear path on one layer through `points`, each piece `width` wide (the
+    layer's WIRE_NM unless given) and running half a width past each point."""
+    half = (width or WIRE_NM[layer]) // 2
+    wires = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise UnitError(f"path of {net}: ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+        wires.append(Wire(net, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+    return tuple(wires)
+
+
+def stack(net: str, x: int, y: int, low: str, high: str) -> tuple[Via, ...]:
+    """The vias at (x, y) from layer `low` up to `high`."""
+    lo, hi = STACK.index(low), STACK.index(high)
+    if hi <= lo:
+        raise UnitError(f"via stack of {net}: {low} is not below {high}")
+    return tuple(Via(net, f"via{k}", x, y) for k in range(lo + 1, hi + 1))
 
 
 def placed_drawing(placed: Placed) -> Drawing:
@@ -249,14 +275,20 @@ def draw(block: Block) -> Drawing:
     drawings = {placed.name: placed_drawing(placed) for placed in block.instances}
     check(block, drawings)
     d = Drawing(block.name)
+    ports = set(block.ports)
     for moved in drawings.values():
         d.rects += [r for r in moved.rects if r.layer != t.PR_BOUNDARY]
+        # an instance's port on an inner net of the block keeps its name as text alone
+        d.labels += [Label(label.net, label.pin, port=False) for label in moved.labels if label.net not in ports]
     for wire in block.wires:
         d.rects.append(wire.rect())
     for via in block.vias:
         d.rects += via.rects()
     for pin in block.pins:
         d.labels.append(Label(pin.net, d.add(LAYERS[pin.layer], pin.x0, pin.y0, pin.x1, pin.y1, pin.net)))
+    # the outline's lower left corner becomes the origin, as a primitive's is, so the LEF's
+    # SIZE from 0 0 holds every shape
     x0, y0, x1, y1 = d.bbox()
-    d.add(t.PR_BOUNDARY, x0, y0, x1, y1)
+    d.transform(dx=-x0, dy=-y0)
+    d.add(t.PR_BOUNDARY, 0, 0, x1 - x0, y1 - y0)
     return d

@@ -477,6 +477,10 @@ class MirrorPair:
     def supply_net(self) -> str:
         return self.ring.net
 
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (self.diode_a, self.output_a, self.diode_b, self.output_b, self.ring.net)
+
 
 @dataclass(frozen=True)
 class Diode(_RingRail):
@@ -527,12 +531,19 @@ class TargetNetwork:
         name = f"TargetNetwork {self.name}"
         if self.diode.kind != "pfet" or self.ring.net != self.vdd:
             raise UnitError(f"{name}: the diode is a pfet in an n-well ring on {self.vdd!r}")
-        count(name, "diode_units", self.diode_units)
+        count(name, "diode_units", self.diode_units, least=4)
+        if self.diode_units % 2:
+            raise UnitError(f"{name}.diode_units = {self.diode_units}: the diode is drawn as finger pairs, give an even count")
         ends = {"load": (self.load, self.node, self.vss), "upper": (self.upper, self.vdd, self.vtarget),
                 "link": (self.link, self.vtarget, self.node), "lower": (self.lower, self.vtarget, self.vss)}
         for field, (resistor, p, n) in ends.items():
             if (resistor.p, resistor.n) != (p, n):
                 raise UnitError(f"{name}.{field} runs from {resistor.p!r} to {resistor.n!r}, not {p!r} to {n!r}")
+
+    @property
+    def diode_row(self) -> Diode:
+        """The diode as it is drawn: one row of finger pairs with a dummy at each end."""
+        return Diode(f"{self.name}_diode", self.diode, self.diode_units // 2, 1, self.ring, Side.NORTH, self.node)
 
 
 @dataclass(frozen=True)
@@ -550,7 +561,7 @@ class PowerDetector:
     load: ResArray              # A: Rout (vdet), B: Rout' (vref)
     filter: CapArray            # Ca: Cf (vdet), Cb: Cf' (vref)
     coupling: Capacitor         # Cc, rfin to rfgate
-    replica_coupling: Capacitor  # Cc', refgate to vss
+    replica_coupling: Capacitor  # Cc', vss to refgate
     gate_bias: ResArray         # A: Rb (vbias to rfgate), B: Rb' (vbias to refgate)
     target: TargetNetwork       # vtarget, rising with temperature
     amplifier: DiffPair         # the servo amplifier's pfet pair: A on vtarget, B on vref
@@ -580,7 +591,7 @@ class PowerDetector:
             "Cf sits on vdet": (self.filter.top_a, self.vdet),
             "Cf' sits on vref": (self.filter.top_b, self.vref),
             "Cc drives MN1's gate": (self.coupling.bottom, self.rectifier.inp),
-            "Cc' holds MN1''s gate": (self.replica_coupling.top, self.rectifier.inn),
+            "Cc' holds MN1''s gate": (self.replica_coupling.bottom, self.rectifier.inn),
             "Rb feeds MN1's gate": (self.gate_bias.na, self.rectifier.inp),
             "Rb' feeds MN1''s gate": (self.gate_bias.nb, self.rectifier.inn),
             "the amplifier senses vref": (self.amplifier.inn, self.vref),

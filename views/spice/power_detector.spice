@@ -12,7 +12,10 @@ XMP2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
 XMP3 vdet mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=8
 XMP2R refmirror refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
 XMP3R vref refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=8
-XMPdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=8
+XMPdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=15
+XMPiso1 mirror vdd vdet vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
+XMPiso2 refmirror vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
+XMPiso3 vdet vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=6
 * output resistors Rout and Rout'
 * match: Rout1 Rout2 RoutR1 RoutR2
 XRout1 vss rout_a_1 vss sky130_fd_pr__res_xhigh_po w=2 l=4.83
@@ -28,7 +31,7 @@ XCfR vref vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=4
 XCfdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=16
 * coupling capacitors Cc and Cc'
 XCc rfin rfgate sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 m=1
-XCcR refgate vss sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 m=1
+XCcR vss refgate sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 m=1
 * gate bias resistors Rb and Rb'
 * match: Rb1 Rb2 RbR1 RbR2
 XRb1 rfgate rb_a_1 vss sky130_fd_pr__res_xhigh_po w=2 l=2.215
@@ -39,6 +42,7 @@ XRbdummy1 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=2.215
 XRbdummy2 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=2.215
 * servo: target network, amplifier, its load and tail reference, vbias bypass
 XMPdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=32
+XMPdiodedummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=2
 XRdiode1 vss rdiode_1 vss sky130_fd_pr__res_xhigh_po w=1 l=120
 XRdiode2 rdiode_1 diode vss sky130_fd_pr__res_xhigh_po w=1 l=120
 XRupper1 vtarget rupper_1 vss sky130_fd_pr__res_xhigh_po w=1 l=116.425
@@ -48,8 +52,9 @@ XRupper4 rupper_3 rupper_4 vss sky130_fd_pr__res_xhigh_po w=1 l=116.425
 XRupper5 rupper_4 rupper_5 vss sky130_fd_pr__res_xhigh_po w=1 l=116.425
 XRupper6 rupper_5 rupper_6 vss sky130_fd_pr__res_xhigh_po w=1 l=116.425
 XRupper7 rupper_6 vdd vss sky130_fd_pr__res_xhigh_po w=1 l=116.425
-XRlink1 diode rlink_1 vss sky130_fd_pr__res_xhigh_po w=1 l=61
-XRlink2 rlink_1 vtarget vss sky130_fd_pr__res_xhigh_po w=1 l=61
+XRlink1 diode rlink_1 vss sky130_fd_pr__res_xhigh_po w=1 l=40.665
+XRlink2 rlink_1 rlink_2 vss sky130_fd_pr__res_xhigh_po w=1 l=40.665
+XRlink3 rlink_2 vtarget vss sky130_fd_pr__res_xhigh_po w=1 l=40.665
 XRlower1 vss rlower_1 vss sky130_fd_pr__res_xhigh_po w=1 l=113.185
 XRlower2 rlower_1 rlower_2 vss sky130_fd_pr__res_xhigh_po w=1 l=113.185
 XRlower3 rlower_2 rlower_3 vss sky130_fd_pr__res_xhigh_po w=1 l=113.185

@@ -39,15 +39,17 @@ class Rect:
 
 @dataclass(frozen=True)
 class Label:
-    """A port: text on a routing layer's label purpose over a pin rectangle of that net."""
+    """A port: text on a routing layer's label purpose over a pin rectangle of that net.
+    With port off it is text alone, naming an inner net of a block."""
     net: str
     pin: Rect
+    port: bool = True
 
     def moved(self, dx: int, dy: int) -> "Label":
-        return Label(self.net, self.pin.moved(dx, dy))
+        return Label(self.net, self.pin.moved(dx, dy), self.port)
 
     def flipped_y(self) -> "Label":
-        return Label(self.net, self.pin.flipped_y())
+        return Label(self.net, self.pin.flipped_y(), self.port)
 
 
 @dataclass

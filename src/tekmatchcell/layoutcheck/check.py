@@ -56,6 +56,7 @@ class SpiceDevice:
     model: str
     nodes: tuple[str, ...]    # the nets, in the line's order (MOS: d g s b; R: r0 r1 [sub]; C: top bottom)
     m: int = 1                # units in parallel (the m= parameter)
+    size_nm: tuple[int, int] | None = None   # a resistor's or capacitor's w and l, in nm
 
     @property
     def kind(self) -> str | None:
@@ -250,8 +251,30 @@ def _device(line: str, path: Path) -> SpiceDevice:
         m = {k.lower(): v for k, v in params.items()}.get("m", "1")
         if not re.fullmatch(r"[1-9][0-9]*", m):
             raise LayoutCheckError(f"{path}: m={m} of {line.strip()!r} is not a whole count")
-        device = replace(device, m=int(m))
+        device = replace(device, m=int(m), size_nm=_size_nm(params, line, path))
     return device
+
+
+def _size_nm(params: dict[str, str], line: str, path: Path) -> tuple[int, int] | None:
+    """w and l of a resistor or capacitor line in nm, or None where the line gives neither."""
+    given = {k.lower(): v for k, v in params.items()}
+    if "w" not in given and "l" not in given:
+        return None
+    try:
+        return tuple(round(float(given[key]) * 1000) for key in ("w", "l"))
+    except (KeyError, ValueError):
+        raise LayoutCheckError(f"{path}: can't read w and l of {line.strip()!r}") from None
+
+
+SIZE_TOLERANCE_NM = 5     # a body's or capm's drawn sides against the line's w and l
+
+
+def _size_fits(piece, device: SpiceDevice) -> bool:
+    """A resistor body or MIM unit joins only a line of its drawn w and l (either way round)."""
+    if isinstance(piece, Finger) or device.size_nm is None:
+        return True
+    drawn = sorted((piece.x1_nm - piece.x0_nm, piece.y1_nm - piece.y0_nm))
+    return all(abs(a - b) <= SIZE_TOLERANCE_NM for a, b in zip(drawn, sorted(device.size_nm)))
 
 
 # --- extraction --------------------------------------------------------------------------
@@ -475,6 +498,8 @@ def _fits(piece, device: SpiceDevice, nets: dict[str, str], taken: set[str],
     A net already matched must stand for the same SPICE net; an unlabelled net not yet
     matched may stand for a free SPICE net (no port, no label) that no other net stands for."""
     ways = []
+    if not _size_fits(piece, device):
+        return ways
     for pairs in _pairings(piece, device):
         new: dict[str, str] = {}
         for net, want in pairs:
@@ -757,19 +782,50 @@ def check_row_ends(cell: str, rows: list[list]) -> list[Finding]:
     return findings
 
 
-def check_array_edge(cell: str, units: list[Unit]) -> list[Finding]:
-    """Every MIM unit on the array's outer boundary is a dummy; one row or column is a row."""
+# MIM units this close belong to one array; separate capacitors of a block lie further apart,
+# each in its own ring (an array's units stand 0.84 to 1.6 um apart)
+ARRAY_GAP_NM = 2000
+
+
+def mim_arrays(units: list[Unit]) -> list[list[Unit]]:
+    """The MIM units, split into arrays: units within ARRAY_GAP_NM of each other, chained."""
     mim = [u for u in units if u.kind == MIM]
-    xs, ys = sorted({u.x_nm for u in mim}), sorted({u.y_nm for u in mim})
-    if not any(u.group for u in mim):
-        return []
-    if len(xs) < 2 or len(ys) < 2:
-        line = sorted(mim, key=lambda u: (u.x_nm, u.y_nm))
-        return check_row_ends(cell, [line])
-    edge = [u for u in mim if u.x_nm in (xs[0], xs[-1]) or u.y_nm in (ys[0], ys[-1])]
-    return [Finding(cell, "b", _groups_text(mim),
-                    f"capm of {u.device} on the array's outer boundary is not a dummy", u.x_nm, u.y_nm)
-            for u in sorted(edge, key=lambda u: (u.y_nm, u.x_nm)) if not u.is_dummy]
+    parent = list(range(len(mim)))
+
+    def root(i: int) -> int:
+        while parent[i] != i:
+            i = parent[i]
+        return i
+
+    for i, one in enumerate(mim):
+        for j in range(i + 1, len(mim)):
+            other = mim[j]
+            gap_x = max(one.x0_nm, other.x0_nm) - min(one.x1_nm, other.x1_nm)
+            gap_y = max(one.y0_nm, other.y0_nm) - min(one.y1_nm, other.y1_nm)
+            if max(gap_x, gap_y) <= ARRAY_GAP_NM:
+                parent[root(j)] = root(i)
+    arrays: dict[int, list[Unit]] = {}
+    for i, u in enumerate(mim):
+        arrays.setdefault(root(i), []).append(u)
+    return list(arrays.values())
+
+
+def check_array_edge(cell: str, units: list[Unit]) -> list[Finding]:
+    """In each array that holds a matched group, every MIM unit on the array's outer
+    boundary is a dummy; an array of one row or column is a row."""
+    findings = []
+    for mim in mim_arrays(units):
+        xs, ys = sorted({u.x_nm for u in mim}), sorted({u.y_nm for u in mim})
+        if not any(u.group for u in mim):
+            continue
+        if len(xs) < 2 or len(ys) < 2:
+            findings += check_row_ends(cell, [sorted(mim, key=lambda u: (u.x_nm, u.y_nm))])
+            continue
+        edge = [u for u in mim if u.x_nm in (xs[0], xs[-1]) or u.y_nm in (ys[0], ys[-1])]
+        findings += [Finding(cell, "b", _groups_text(mim),
+                             f"capm of {u.device} on the array's outer boundary is not a dummy", u.x_nm, u.y_nm)
+                     for u in sorted(edge, key=lambda u: (u.y_nm, u.x_nm)) if not u.is_dummy]
+    return findings
 
 
 # --- (c) the closed tap ring ----------------------------------------------------------------------
@@ -857,12 +913,16 @@ def _names(pieces) -> str:
 class _BodyNets:
     """The SPICE net of each device's body: a MOS line's bulk (its fourth net), a resistor
     line's third net; for a MIM line or a resistor line of two nets, the one port of the
-    subckt that no device line names."""
+    subckt that no device line names, or where every port is named (a block), the one bulk
+    net of all its nfet lines, the substrate's."""
 
     def __init__(self, subckt: Subckt, spice: Path):
         self.by_name = {d.name: d for d in subckt.devices}
         named = {n for d in subckt.devices for n in d.nodes}
         self.free_ports = [port for port in subckt.ports if port not in named]
+        if not self.free_ports:
+            bulks = sorted({d.nodes[3] for d in subckt.devices if d.kind == "nfet"})
+            self.free_ports = bulks if len(bulks) == 1 else []
         self.subckt, self.spice = subckt, spice
 
     def of(self, piece) -> str:
@@ -874,8 +934,8 @@ class _BodyNets:
         if len(self.free_ports) != 1:
             ports = " ".join(self.free_ports) or "none"
             raise LayoutCheckError(f"{self.spice}: the ring net of {device.name} is the one port of "
-                                   f".subckt {self.subckt.name} that no device line names; "
-                                   f"such ports: {ports}")
+                                   f".subckt {self.subckt.name} that no device line names, or else "
+                                   f"the one bulk net of its nfets; such nets: {ports}")
         return self.free_ports[0]
 
 

@@ -53,9 +53,10 @@ def draw(cell: ResArray) -> Drawing:
         for slot, bottom, top in chain(cell, group):
             nets[(slot, "bottom")] = bottom
             nets[(slot, "top")] = top
-    route(d, len(units_of(cell)), pitch, heads, nets)
+    route(d, len(units_of(cell)), pitch, heads, nets, frozenset(cell.ports))
     inner, _ = guard_ring_around(d, cell.ring, "nfet")
     _dummies_to_ring(d, cell, pitch, inner)
+    port_rails_to_ring(d, cell.supply_net, inner, cell.ring)
     label_ring(d, cell.supply_net)
     boundary(d, flip_y=cell.pin_side is Side.SOUTH)
     return d
@@ -113,9 +114,10 @@ def _tracks(links: list[tuple[int, int, str]]) -> list[list[tuple[int, int, str]
     return tracks
 
 
-def route(d: Drawing, slots: int, pitch: int, heads, nets) -> None:
+def route(d: Drawing, slots: int, pitch: int, heads, nets, port_nets: frozenset[str] = frozenset()) -> None:
     """Per side: links between heads on the nearest tracks, then one port rail per port.
-    `nets` gives the net of each (slot, side) head of the `slots` units in the row."""
+    `nets` gives the net of each (slot, side) head of the `slots` units in the row. A link
+    whose net is one of `port_nets` (both resistors' ends on vbias, say) is labelled as its port."""
     end = t.VIA_1A // 2 + t.M2_5
     x_first, x_last = 0, (slots - 1) * pitch
     for side, outward in (("bottom", -1), ("top", 1)):
@@ -132,7 +134,9 @@ def route(d: Drawing, slots: int, pitch: int, heads, nets) -> None:
         for track in _tracks(links):
             span = (y - RAIL_NM, y) if outward < 0 else (y, y + RAIL_NM)
             for x0, x1, net in track:
-                d.add(t.MET2, x0 - end, span[0], x1 + end, span[1], net)
+                link = d.add(t.MET2, x0 - end, span[0], x1 + end, span[1], net)
+                if net in port_nets:
+                    d.labels.append(Label(net, link))
                 rails[net] = span
             y += outward * (RAIL_NM + RAIL_SPACE_NM)
         for net in ports:
@@ -161,3 +165,18 @@ def _dummies_to_ring(d: Drawing, cell: ResArray, pitch: int, inner) -> None:
                 d.add(t.LI, inner[0] - t.LI_1 - li_in, y0, x, y1, cell.supply_net)
             else:
                 d.add(t.LI, x, y0, inner[2] + t.LI_1 + li_in, y1, cell.supply_net)
+
+
+def port_rails_to_ring(d: Drawing, net: str, inner, ring: Ring) -> None:
+    """A port rail on the ring's own net (a resistor to vss) runs on met2 over the ring's
+    west side and drops onto its met1 there by a via1."""
+    x = inner[0] - ring.width.nm // 2
+    x -= x % 5
+    for label in list(d.labels):
+        rail = label.pin
+        if label.net != net or rail.layer != t.MET2:
+            continue
+        y = (rail.y0 + rail.y1) // 2 - t.VIA_1A // 2
+        y -= y % 5
+        d.add(t.MET2, x - t.VIA_1A // 2 - t.M2_5, rail.y0, rail.x0 + 5, rail.y1, net)
+        d.add(t.VIA1, x - t.VIA_1A // 2, y, x + t.VIA_1A // 2, y + t.VIA_1A)

@@ -7,7 +7,7 @@ from ..draw.route import boundary, label_ring
 from ..draw.shapes import Drawing
 from ..tech import sky130 as t
 from ..units import nm
-from .resarray import UNIT_GAP_NM, implants, route, series, unit
+from .resarray import UNIT_GAP_NM, implants, port_rails_to_ring, route, series, unit
 
 RING = (nm(290), nm(450))            # tap width and clearance, as the example resistor array's
 
@@ -30,22 +30,8 @@ def draw(cell: Resistor) -> Drawing:
     implants(d, ring.clearance.nm)
     route(d, cell.units, pitch, heads, chain(cell))
     inner, _ = guard_ring_around(d, ring, "nfet")
-    _port_rails_to_ring(d, cell.body, inner, ring)
+    port_rails_to_ring(d, cell.body, inner, ring)
     label_ring(d, cell.body)
     boundary(d, flip_y=False)
     return d
 
-
-def _port_rails_to_ring(d: Drawing, net: str, inner, ring: Ring) -> None:
-    """A port rail on the ring's own net (a resistor to vss) runs on met2 over the ring's
-    west side and drops onto its met1 there by a via1."""
-    x = inner[0] - ring.width.nm // 2
-    x -= x % 5
-    for label in list(d.labels):
-        rail = label.pin
-        if label.net != net or rail.layer != t.MET2:
-            continue
-        y = (rail.y0 + rail.y1) // 2 - t.VIA_1A // 2
-        y -= y % 5
-        d.add(t.MET2, x - t.VIA_1A // 2 - t.M2_5, rail.y0, rail.x0 + 5, rail.y1, net)
-        d.add(t.VIA1, x - t.VIA_1A // 2, y, x + t.VIA_1A // 2, y + t.VIA_1A)

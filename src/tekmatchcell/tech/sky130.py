@@ -84,6 +84,12 @@ VIA2_4A = 85               # met2 enclosure of via2 on two opposite edges
 M3_1 = 300                 # met3 width
 M3_2 = 300                 # met3 spacing
 M3_4 = 65                  # met3 enclosure of via2
+# via 3
+VIA3_1 = 200               # via3 size
+VIA3_PAD = 85              # met3 and met4 pad past via3 (via3.4 0.06, m4.3 0.065, with margin)
+# metal 4
+M4_1 = 300                 # met4 width
+M4_2 = 300                 # met4 spacing
 # implants
 NSD_5A = 125               # implant enclosure of diffusion or tap (nsd.5a, psd.5a alike)
 LVTN_1A = 380              # least width of lvtn

@@ -21,9 +21,10 @@ def write(d: Drawing, path: Path) -> None:
                                  layer=r.layer[0], datatype=r.layer[1]))
     for label in d.labels:
         pin = label.pin
-        layer, purpose = t.PIN[pin.layer]
-        cell.add(gdstk.rectangle((pin.x0 / 1000, pin.y0 / 1000), (pin.x1 / 1000, pin.y1 / 1000),
-                                 layer=layer, datatype=purpose))
+        if label.port:
+            layer, purpose = t.PIN[pin.layer]
+            cell.add(gdstk.rectangle((pin.x0 / 1000, pin.y0 / 1000), (pin.x1 / 1000, pin.y1 / 1000),
+                                     layer=layer, datatype=purpose))
         text_layer, text_type = t.LABEL[pin.layer]
         centre = ((pin.x0 + pin.x1) / 2000, (pin.y0 + pin.y1) / 2000)
         cell.add(gdstk.Label(label.net, centre, layer=text_layer, texttype=text_type))

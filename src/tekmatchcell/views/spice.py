@@ -5,6 +5,7 @@ from pathlib import Path
 
 from ..describe import (MIM_MODEL, RES_MODEL, CapArray, Capacitor, DiffPair, Diode, Mirror, MirrorPair, Mos,
                         PowerDetector, ResArray, Resistor, SwitchDevice, TargetNetwork)
+from ..primitives import mirrorpair
 from ..primitives.resarray import chain, units_of
 
 
@@ -148,9 +149,11 @@ def resistor(cell: Resistor, name: str) -> list[str]:
 
 
 def target_devices(cell: TargetNetwork) -> list[str]:
-    """The diode as units of one finger, and each resistor as its units in series."""
+    """The diode as units of one finger with its row's dummies, and each resistor as its units in series."""
+    row = cell.diode_row
     return [
-        _device("MPdiode", cell.node, cell.node, cell.vdd, cell.ring.net, cell.diode, 1, cell.diode_units),
+        _device("MPdiode", cell.node, cell.node, row.rail_net, row.ring.net, cell.diode, 1, cell.diode_units),
+        _device("MPdiodedummy", row.rail_net, row.rail_net, row.rail_net, row.ring.net, cell.diode, 1, 2 * row.dummies),
         *resistor(cell.load, "Rdiode"),
         *resistor(cell.upper, "Rupper"),
         *resistor(cell.link, "Rlink"),
@@ -163,21 +166,34 @@ def resistor_cell(cell: Resistor) -> str:
                           "* written by tekmatchcell.views.spice"], resistor(cell, "R"))
 
 
-def mirror_pair_devices(cell: MirrorPair, names=("MP2", "MP3", "MP2R", "MP3R", "MPdummy")) -> list[str]:
+def mirror_pair_devices(cell: MirrorPair, names=("MP2", "MP3", "MP2R", "MP3R", "MPdummy", "MPiso")) -> list[str]:
     """Each device as `m` units of `fingers` fingers. The kit's pfet models choose their bin
     by the total width, so a narrow unit written as one wide nf device falls in a bin fitted
-    for wide fingers and fails at some corners; m keeps each unit in its own bin."""
+    for wide fingers and fails at some corners; m keeps each unit in its own bin. The
+    isolation fingers between unlike drains are off pfets, one line for each pair of nets."""
     text = "".join(cell.order)
     rail, body, n = cell.ring.net, cell.ring.net, cell.fingers
-    diode_a, out_a, diode_b, out_b, dummy = names
+    diode_a, out_a, diode_b, out_b, dummy, iso = names
+    isolations: dict[tuple[str, str], int] = {}
+    for pair in mirrorpair.isolation_pairs(cell):
+        key = tuple(sorted(pair))
+        isolations[key] = isolations.get(key, 0) + 1
     return [
         f"* match: {diode_a} {out_a} {diode_b} {out_b}",
         _device(diode_a, cell.diode_a, cell.diode_a, rail, body, cell.device, n, text.count("a")),
         _device(out_a, cell.output_a, cell.diode_a, rail, body, cell.device, n, text.count("A")),
         _device(diode_b, cell.diode_b, cell.diode_b, rail, body, cell.device, n, text.count("b")),
         _device(out_b, cell.output_b, cell.diode_b, rail, body, cell.device, n, text.count("B")),
-        _device(dummy, rail, rail, rail, body, cell.device, n, text.count("D")),
+        _device(dummy, rail, rail, rail, body, cell.device, n, mirrorpair.dummy_count(cell)),
+        *[_device(f"{iso}{k + 1}", one, rail, other, body, cell.device, n, units)
+          for k, ((one, other), units) in enumerate(isolations.items())],
     ]
+
+
+def mirror_pair(cell: MirrorPair) -> str:
+    return _subckt(cell, [
+        f"* {cell.name}: two matched {cell.device.kind} mirrors 1:{cell.ratio}, rows {' '.join(cell.order)};",
+        "* written by tekmatchcell.views.spice"], mirror_pair_devices(cell))
 
 
 def power_detector(cell: PowerDetector) -> str:
@@ -227,6 +243,9 @@ def block_devices(placed) -> list[str]:
         return diode_devices(cell, (f"{stem}_diode", f"{stem}_dummy"))
     if isinstance(cell, Resistor):
         return resistor(cell, stem)
+    if isinstance(cell, MirrorPair):
+        return mirror_pair_devices(cell, tuple(f"{stem}_{part}" for part in ("diode_a", "out_a", "diode_b", "out_b",
+                                                                             "dummy", "iso")))
     raise ValueError(f"instance {stem}: no SPICE lines for a {type(cell).__name__} in a block")
 
 
