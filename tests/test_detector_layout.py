@@ -66,3 +66,9 @@ def test_drawing_joins_every_net(laid_out):
     print("drawing the detector and checking its joins")
     d = block.draw(laid_out)
     assert {label.net for label in d.labels if label.port} == set(CELL.ports)
+
+
+def test_a_pin_that_an_instance_lacks_is_an_error_naming_it(laid_out):
+    mirrors = next(placed for placed in laid_out.instances if placed.name == "mirrors")
+    with pytest.raises(ValueError, match="instance mirrors has no pin of rfgate"):
+        layout.pin(mirrors, "rfgate")

@@ -13,7 +13,7 @@ import layoutcheck_cases as cases  # noqa: E402
 
 from blocks import build_views  # noqa: E402
 from blocks.power_detector import sizing as detector_sizing  # noqa: E402
-from tekmatchcell.layoutcheck import LayoutCheckError, check_cell  # noqa: E402
+from tekmatchcell.layoutcheck import LayoutCheckError, check, check_cell  # noqa: E402
 from tekmatchcell.views import gds, spice  # noqa: E402
 
 
@@ -111,3 +111,24 @@ def test_a_mim_ring_on_another_net_than_the_nfets_bulk_is_found(written, tmp_pat
     _, findings = check_cell(*with_spice(case, text, tmp_path))
     assert [f.rule for f in findings] == ["d"]
     assert "not on bot" in findings[0].what
+
+
+# --- MIM arrays in one cell ----------------------------------------------------------------------
+
+def _capm(x0: int, y0: int, side: int = 4000) -> "check.Unit":
+    return check.Unit("mim", "top", "bot", x0, y0, x0 + side, y0 + side)
+
+
+@pytest.mark.parametrize("gap, arrays", [(check.ARRAY_GAP_NM, 1), (check.ARRAY_GAP_NM + 5, 2)])
+def test_capms_further_apart_than_the_array_gap_form_two_arrays(gap, arrays):
+    units = [_capm(0, 0), _capm(4000 + gap, 0)]
+    assert len(check.mim_arrays(units)) == arrays
+    # the same gap across rows
+    units = [_capm(0, 0), _capm(0, 4000 + gap)]
+    assert len(check.mim_arrays(units)) == arrays
+
+
+def test_a_chain_of_near_capms_is_one_array():
+    units = [_capm(0, 0), _capm(5000, 0), _capm(10000, 0), _capm(30000, 0)]
+    sizes = sorted(len(a) for a in check.mim_arrays(units))
+    assert sizes == [1, 3]

@@ -30,16 +30,13 @@ def _drawing(placed: Placed):
     return block.placed_drawing(placed)
 
 
-def pins(placed: Placed, net: str, layer=None) -> list[Rect]:
+def pin(placed: Placed, net: str, layer=None) -> Rect:
+    """The instance's first port of `net`, on `layer` if given."""
     found = [label.pin for label in _drawing(placed).labels
              if label.net == net and (layer is None or label.pin.layer == layer)]
     if not found:
         raise ValueError(f"instance {placed.name} has no pin of {net}" + (f" on {layer}" if layer else ""))
-    return found
-
-
-def pin(placed: Placed, net: str, layer=None) -> Rect:
-    return pins(placed, net, layer)[0]
+    return found[0]
 
 
 def box(placed: Placed) -> tuple[int, int, int, int]:
@@ -125,11 +122,9 @@ def place(cell: PowerDetector) -> dict[str, Placed]:
         y += size(part)[1] + GAP_NM
     x = SERVO_X_NM + max(size(part)[0] for part in (target.diode_row, c.amplifier_load, c.amplifier,
                                                      c.current_reference)) + BANK_GAP_NM + 1000
-    for name, part, orientation in (("target_load", target.load, "R0"),
-                                    ("target_link", target.link, "R0"),
-                                    ("target_upper", target.upper, "R0"),
-                                    ("target_lower", target.lower, "R0")):
-        placed[name] = Placed(name, part, x, 0, orientation)
+    for name, part in (("target_load", target.load), ("target_link", target.link),
+                       ("target_upper", target.upper), ("target_lower", target.lower)):
+        placed[name] = Placed(name, part, x, 0)
         x += size(part)[0] + BANK_GAP_NM
     placed["bypass"] = Placed("bypass", c.bypass, x + BANK_GAP_NM, 0)
     return placed

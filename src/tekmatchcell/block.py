@@ -13,8 +13,10 @@ ORIENTATIONS = ("R0", "MX", "MY", "R180")
 LAYERS = {"met1": t.MET1, "met2": t.MET2, "met3": t.MET3, "met4": t.MET4}
 # Each via: its cut, the layer below and above, the cut's size and the pad around it on
 # each. A pad on met3 or met4 is 0.5 um square, so that a pad alone in a stack keeps the
-# least area of m3.6 and m4.4a.
-STACK_PAD_NM = (500 - 200) // 2
+# least area of m3.6 and m4.4a (0.24 um^2).
+STACK_PAD_SIDE_NM = 500
+STACK_PAD_NM = (STACK_PAD_SIDE_NM - t.VIA2_1A) // 2
+assert t.VIA3_1 == t.VIA2_1A and STACK_PAD_SIDE_NM ** 2 >= 240_000
 VIAS = {
     "via1": (t.VIA1, t.MET1, t.MET2, t.VIA_1A, t.VIA_5A, t.VIA_5A),
     "via2": (t.VIA2, t.MET2, t.MET3, t.VIA2_1A, t.VIA2_4A, STACK_PAD_NM),

@@ -426,7 +426,7 @@ MIRROR_PAIR_KEYS = "aAbBD"           # a, A: main diode and output; b, B: replic
 
 
 @dataclass(frozen=True)
-class MirrorPair:
+class MirrorPair(_RingRail):
     """Two matched 1:N current mirrors, main and replica, in one array of unit devices.
 
     `order` lists the array's rows, one letter a unit: "a" a unit of the main diode, "A" of
@@ -474,12 +474,8 @@ class MirrorPair:
                                 f"({centre[0]:g}, {centre[1]:g})")
 
     @property
-    def supply_net(self) -> str:
-        return self.ring.net
-
-    @property
     def ports(self) -> tuple[str, ...]:
-        return (self.diode_a, self.output_a, self.diode_b, self.output_b, self.ring.net)
+        return (self.diode_a, self.output_a, self.diode_b, self.output_b, self.rail_net)
 
 
 @dataclass(frozen=True)
