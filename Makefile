@@ -67,14 +67,17 @@ crossings-primitives: views
 	  done; \
 	done
 
-# The detector's sweep once at each supply crossing, on the schematic until it is laid out.
+# The detector's sweep once at each supply crossing, on the extracted netlist, the four at once.
 crossings-detector: views
-	@for crossing in $(CROSSINGS); do \
+	@status=0; for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
-	  echo "== sweep at $$corner, $$temp C"; \
-	  signoff sim signoff/crossings/detector.toml sweep --schematic --corner $$corner --at temp=$$temp \
-	    --out build/crossings/detector/$$corner || exit 1; \
-	done
+	  signoff sim signoff/crossings/detector.toml sweep --corner $$corner --at temp=$$temp \
+	    --out build/crossings/detector/$$corner > build/crossings-detector-$$corner.log 2>&1 & \
+	done; wait; \
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; echo "== sweep at $$corner"; \
+	  grep -E "^(row|sweep)" build/crossings-detector-$$corner.log || status=1; \
+	done; exit $$status
 
 # The detector's reference sweep (8 ps step, twice the point length) at tt, 27 C and
 # ss, -40 C on the extracted netlist, about 40 minutes on two cores; not in CI. It writes

@@ -1195,15 +1195,64 @@ primitives' page (doc/primitives.rst, section "Crossings").
      - 6.5 mV/dB
      - 0.76
 
-The design meets every binding row at two crossings and misses log error and mdp at two.
+On the schematic the design meets every binding row at two crossings and misses log error
+and mdp at two.
 At ``fast_hot_low`` the target follows the lower supply down, to 1.03 V at 125 C instead
 of 1.19 V (``servo_headroom.py``), and the miss looks like the hot miss of the fixed
 targets, with the compression of MP3 coming too late. The miss at ``fast_mos_slow_rc`` was
-not analysed. The misses are listed in
-``signoff/pending`` under ``unbuilt:run:crossings_power_detector``. A target that does not
-follow the supply would mend the first, at the cost of a reference; that is left to a
-later design. The square-law ratio is judged at tt, 27 C only, and reads low at the hot
-and fast crossings, where the knee sits lowest.
+not analysed. A target that does not follow the supply would mend the first, at the cost of a
+reference; that is left to a later design. The square-law ratio is judged at tt, 27 C only,
+and reads low at the hot and fast crossings, where the knee sits lowest.
+
+After extraction the sweep ran again at each crossing, on the netlist of the layout, with
+``make crossings-detector``, which runs ``signoff sim signoff/crossings/detector.toml sweep
+--corner CROSSING --at temp=T`` for the four at once (signoff 1.6c, 2026-12-21, 3 min 31 s
+on 8 cores).
+
+.. list-table:: The extracted design at the crossings
+   :header-rows: 1
+
+   * - crossing
+     - log error
+     - range
+     - mdp
+     - power
+     - slope
+     - square-law ratio
+   * - ``slow_cold_low``
+     - 0.45 dB
+     - 25.2 dB
+     - -27.5 dBm
+     - 0.355 mW
+     - 10.7 mV/dB
+     - 0.69
+   * - ``fast_hot_low``
+     - 0.29 dB
+     - 27.6 dB
+     - -22.6 dBm
+     - 0.586 mW
+     - 4.2 mV/dB
+     - 0.25
+   * - ``slow_mos_fast_rc``
+     - 0.52 dB
+     - 23.1 dB
+     - -27.2 dBm
+     - 0.646 mW
+     - 6.1 mV/dB
+     - 0.54
+   * - ``fast_mos_slow_rc``
+     - 1.38 dB
+     - 21.4 dB
+     - -16.5 dBm
+     - 0.569 mW
+     - 6.9 mV/dB
+     - 0.75
+
+After extraction three crossings meet every binding row, ``fast_hot_low`` among them, and
+``fast_mos_slow_rc`` misses log error by 0.38 dB and mdp by 1.5 dB, as on the schematic
+but by more. That miss was not analysed. It is listed in
+``signoff/pending`` under ``unbuilt:run:crossings_power_detector``, narrowed to this
+crossing. One sweep point was unsettled at ``slow_cold_low`` and at ``slow_mos_fast_rc``.
 
 What is still open
 ------------------
@@ -1213,6 +1262,6 @@ extracted netlist. After extraction it misses ``log_error`` and ``mdp`` at the h
 typical conditions (section "Results after extraction"), and the offset stays out of reach
 with its three attempts. The three rows stand in ``signoff/pending`` with their figures.
 The design has not been tuned against the extracted netlist yet. The replica fault
-``replica_pfet_wider`` is not planted, and the crossings have run on the schematic only
-(section "Crossings"). The extraction holds coupling capacitance but no wiring
+``replica_pfet_wider`` is not planted. After extraction the crossing ``fast_mos_slow_rc``
+misses log error and mdp (section "Crossings"). The extraction holds coupling capacitance but no wiring
 resistance (section "Layout").
