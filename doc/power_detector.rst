@@ -378,9 +378,9 @@ its sweep needs ``make reference-detector`` again, or those rows fail.
 Extracted against schematic at tt, 27 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both columns come from ``signoff sim signoff/detector.toml sweep --corner tt --at temp=27``
-on 2026-12-21, once with ``--schematic`` and once on the extracted netlist, with the sweep
-bench as signed off (30 ps step, 113 cycles a point) and the same 36 points.
+Both columns come from ``signoff sim signoff/detector.toml sweep --corner tt --at temp=27`` on 2026-12-21,
+once with ``--schematic`` and once on the extracted netlist, with the sweep bench as signed
+off (30 ps step, 113 cycles a point) and the same 36 points.
 
 .. list-table::
    :header-rows: 1
@@ -463,12 +463,14 @@ bends the curve above -18 dBm comes later. Per point, y rises by up to 8.6 % (at
 -13 dBm) over the schematic's, and the knee stands out more against the line through
 -18 to 0 dBm. The gate nets come next. The 15.8 fF from rfgate to vss divides the gate's
 swing against Cc (0.50 pF) and MN1's gate, and y at -30 dBm falls by 5.1 %, which takes the
-low end of the range up. Both effects are physical; a schematic that leaves out the node capacitances
-cannot show them. Without the mirror nets' capacitance one point of that sweep fails the
-settled test, and the range stops before it at 20.19 dB. With every point taken as
-settled, ``tekmatchcell.measure.detector`` gives 23.03 dB on the same points. The design is left as it is in this issue. Its rows are judged on the
-extracted netlist, and those it misses stand in ``signoff/pending`` with their figures
-(section "What is still open").
+low end of the range up. Both effects are physical; a schematic that leaves out the node
+capacitances cannot show them. Without the mirror nets' capacitance one point of that
+sweep fails the settled test, and the range stops before it at 20.19 dB. With every point
+taken as settled, ``tekmatchcell.measure.detector`` gives 23.03 dB on the same points.
+
+The design is left as it is here. Its rows are judged on the extracted netlist (section
+"Results after extraction"), and trials of a retune are in the section "Design study after
+extraction".
 
 How the figures are measured
 ----------------------------
@@ -1147,6 +1149,71 @@ The specification's offset row is in the locked limits file, so its ``[[spec]]``
 take the three records as ``out_of_reach``: signoff refuses a second ``[[spec]]`` of the
 same name in ``signoff/detector.toml`` ("needs a name of its own"). The records stand here
 and in the row's reason in ``signoff/pending``.
+
+Design study after extraction
+-----------------------------
+
+With the layout in place, each trial below changed one target of the sizing code in a copy
+of the project, rebuilt the views and ran the sweep bench on the extracted netlist at the
+nine conditions (``signoff sim signoff/detector.toml sweep -j 9``, signoff 1.6c, ngspice 45,
+2026-12-21). The starting point is the design of the section "Layout": gm/Id of MP2
+3.1 per volt, target rising 1.67 mV/K. None of the trials is adopted.
+
+.. list-table:: Trials on the extracted netlist
+   :header-rows: 1
+
+   * - change
+     - worst log error
+     - worst mdp
+     - worst range
+     - conditions missed
+   * - none (the design of the section "Layout")
+     - 1.329 dB, tt, 125 C
+     - -17.03 dBm, tt, 125 C
+     - 21.36 dB
+     - 6 of 9
+   * - target rising 1.85 mV/K
+     - 1.212 dB, ss, 125 C
+     - -17.20 dBm, ss, 125 C
+     - 21.55 dB
+     - 5 of 9
+   * - gm/Id of MP2 2.8 per volt (units 0.42 by 0.59 um)
+     - no value at ff, 125 C; 0.09 to 0.66 dB elsewhere
+     - no value at ff, 125 C
+     - 15.43 dB, ff, 125 C
+     - 1 of 9
+   * - Vq over VDD 0.59
+     - the floorplan's wiring was refused: a vss drop touched the vdd wire of the resized
+       bank, and the block check stopped the build
+     -
+     -
+     -
+   * - gm/Id of MP2 2.95 per volt (units 0.42 by 0.53 um)
+     - 0.854 dB, ss, 125 C
+     - -18.34 dBm, tt, 27 C
+     - 22.60 dB, ss, 125 C
+     - none
+
+A lower gm/Id of MP2 means a larger Vsg for the same current, which lowers MN1's drain and
+pulls MN1 toward triode sooner as the drive grows. That restores the compression that the
+extracted mirror node had delayed. At 2.8 per volt it goes too far at ff, 125 C: y is
+only 8 mV at -18 dBm and 57 mV at 0 dBm, the 6 mV allowed for offset brings the window's
+line to zero, and no window of 18 dB is left. The rising target alone moves the hot
+conditions the right way but leaves 27 C where it was.
+
+At 2.95 per volt every sweep row holds at the nine conditions, but the design was not
+taken, for two findings of further runs of that trial on 2026-12-21:
+
+- The own row ``squarelaw`` reads 0.684 at tt, 27 C on the extracted netlist (0.674 on the
+  schematic), under its 0.7. The earlier compression already bends the points at -30 and
+  -29 dBm. The row met before and may not be loosened.
+- At the crossing ``fast_hot_low`` (``make crossings-detector``) the output collapses as it
+  did at 2.8 per volt: no log error, no mdp and a range of 15.4 dB. ``fast_mos_slow_rc``
+  reads 1.27 dB and -17.14 dBm; the other two crossings meet every row.
+
+A retune that closes the rows has to keep the low-power points on the square law and the
+hot, low-supply crossing alive, for instance by shaping the compression with the target's
+rise rather than with MP2 alone. That is left open.
 
 Crossings
 ---------
