@@ -1156,8 +1156,9 @@ Design study after extraction
 With the layout in place, each trial below changed one target of the sizing code in a copy
 of the project, rebuilt the views and ran the sweep bench on the extracted netlist at the
 nine conditions (``signoff sim signoff/detector.toml sweep -j 9``, signoff 1.6c, ngspice 45,
-2026-12-21). The starting point is the design of the section "Layout": gm/Id of MP2
-3.1 per volt, target rising 1.67 mV/K. None of the trials is adopted.
+2026-12-21), and most also at the crossing ``fast_hot_low``. The starting point is the
+design of the section "Layout": gm/Id of MP2 3.1 per volt, target rising 1.67 mV/K. None
+of the trials is adopted.
 
 .. list-table:: Trials on the extracted netlist
    :header-rows: 1
@@ -1193,6 +1194,21 @@ nine conditions (``signoff sim signoff/detector.toml sweep -j 9``, signoff 1.6c,
      - -18.34 dBm, tt, 27 C
      - 22.60 dB, ss, 125 C
      - none
+   * - gm/Id of MP2 3.0 per volt
+     - no value at ss, -40 C (two points unsettled); 0.82 to 1.04 dB elsewhere
+     - -18.02 dBm, tt, 125 C
+     - 17.38 dB, ss, -40 C
+     - 3 of 9
+   * - gm/Id 3.0 per volt, target rising 1.75 mV/K
+     - no value at ss, -40 C (two points unsettled); 0.72 to 0.98 dB elsewhere
+     - -18.15 dBm, ss, 125 C
+     - 17.34 dB, ss, -40 C
+     - 1 of 9
+   * - gm/Id 3.05 per volt, target rising 1.8 mV/K
+     - 1.086 dB, ss, 125 C
+     - -17.41 dBm, ss, 125 C
+     - 22.13 dB, ss, 125 C
+     - 2 of 9
 
 A lower gm/Id of MP2 means a larger Vsg for the same current, which lowers MN1's drain and
 pulls MN1 toward triode sooner as the drive grows. That restores the compression that the
@@ -1211,9 +1227,14 @@ taken, for two findings of further runs of that trial on 2026-12-21:
   did at 2.8 per volt: no log error, no mdp and a range of 15.4 dB. ``fast_mos_slow_rc``
   reads 1.27 dB and -17.14 dBm; the other two crossings meet every row.
 
-A retune that closes the rows has to keep the low-power points on the square law and the
-hot, low-supply crossing alive, for instance by shaping the compression with the target's
-rise rather than with MP2 alone. That is left open.
+The trials between show the same trade. The square-law ratio at tt, 27 C falls with gm/Id
+of MP2: 0.719 at 3.1, 0.707 at 3.05 (with the target rising 1.8 mV/K), 0.697 at 3.0 and
+0.684 at 2.95, against its lower bound of 0.7. At ``fast_hot_low`` the trial of 3.0 per
+volt reads 1.90 dB and -16.25 dBm, that of 3.0 with 1.75 mV/K 3.51 dB and -14.31 dBm, and
+that of 3.05 with 1.8 mV/K 0.970 dB and -18.10 dBm, which meets the crossing's rows. That
+last trial misses only at ss and tt, 125 C, by 0.09 dB of log error and 0.6 dB of mdp. At 3.0 per volt two points of the sweep at ss, -40 C fail the settled test, so
+that condition has no log error. A retune that closes the rows has to keep the low-power
+points on the square law and the hot, low-supply crossing alive. That is left open.
 
 Crossings
 ---------
