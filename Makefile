@@ -80,7 +80,7 @@ crossings-detector: views
 	done; exit $$status
 
 # The detector's reference sweep (8 ps step, twice the point length) at tt, 27 C and
-# ss, -40 C on the extracted netlist, about 40 minutes on two cores; not in CI. It writes
+# ss, -40 C on the extracted netlist, about 20 minutes on two cores; not in CI. It writes
 # benches/detector_reference.txt, which the own rows cut_* of signoff/detector.toml read.
 reference-detector: views
 	@rm -rf build/reference/detector
