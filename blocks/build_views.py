@@ -21,12 +21,10 @@ SUPPLY_USE = {"vss": "GROUND", "vdd": "POWER", "vdnw": "POWER"}
 VIEWS = {Mirror: (mirror, spice.mirror), DiffPair: (diffpair, spice.diffpair),
          ResArray: (resarray, spice.resarray), SwitchDevice: (switch, spice.switch),
          CapArray: (mimarray, spice.mimarray), MirrorPair: (mirrorpair, spice.mirror_pair), Block: (block, spice.block),
-         PowerDetector: (None, spice.power_detector)}
+         PowerDetector: (detector_layout, spice.power_detector)}
 
 
 def draw(cell):
-    if isinstance(cell, PowerDetector):
-        return block.draw(detector_layout.describe(cell))
     return VIEWS[type(cell)][0].draw(cell)
 
 

@@ -89,6 +89,12 @@ class Routing:
     def port(self, net: str, layer: str, points) -> None:
         self.pins += path(net, layer, points)
 
+    def ring_to_spine(self, net: str, x_ring: int, x_spine: int, y: int) -> None:
+        """A met2 run at y from a ring's met1 to a met3 spine, with a via at each end."""
+        self.run(net, "met2", [(x_spine, y), (x_ring, y)])
+        self.via(net, x_ring, y, "met1", "met2")
+        self.via(net, x_spine, y, "met2", "met3")
+
 
 def place(cell: PowerDetector) -> dict[str, Placed]:
     """Every instance at its origin."""
@@ -238,14 +244,15 @@ def _servo(c: PowerDetector, p: dict[str, Placed], r: Routing) -> None:
     x0, y = link.x1 - 400, centre_y(link)
     plate = pin(p["bypass"], c.amplifier_load.output_net, m4)
     x_cap = centre_x(plate)
-    r.via("vbias", x0, y, "met2", "met4")
-    r.run("vbias", "met4", [(x0, y), (x_cap, y), (x_cap, centre_y(plate))])
+    vbias = c.amplifier_load.output_net
+    r.via(vbias, x0, y, "met2", "met4")
+    r.run(vbias, "met4", [(x0, y), (x_cap, y), (x_cap, centre_y(plate))])
     x = p["amplifier"].x + 12000
-    low, high = pin(p["amplifier_load"], "vbias", m2), pin(p["amplifier"], "vbias", m2)
-    r.run("vbias", "met3", [(x, centre_y(low)), (x, y)])
-    r.via("vbias", x, centre_y(low), "met2", "met3")
-    r.via("vbias", x, centre_y(high), "met2", "met3")
-    r.via("vbias", x, y, "met3", "met4")
+    low, high = pin(p["amplifier_load"], vbias, m2), pin(p["amplifier"], vbias, m2)
+    r.run(vbias, "met3", [(x, centre_y(low)), (x, y)])
+    r.via(vbias, x, centre_y(low), "met2", "met3")
+    r.via(vbias, x, centre_y(high), "met2", "met3")
+    r.via(vbias, x, y, "met3", "met4")
 
 
 def _supplies(c: PowerDetector, p: dict[str, Placed], r: Routing) -> None:
@@ -262,10 +269,7 @@ def _supplies(c: PowerDetector, p: dict[str, Placed], r: Routing) -> None:
     for name, above in (("filter", 0), ("load", 0), ("rectifier", 0), ("gate_bias", 0), ("coupling", 0),
                         ("replica_coupling", 2000)):
         y = mid(box(p[name])[1], box(p[name])[3]) + above
-        x = ring_side(p[name], "west")
-        r.run(c.vss, "met2", [(VSS_SPINE_X_NM, y), (x, y)])
-        r.via(c.vss, x, y, "met1", "met2")
-        r.via(c.vss, VSS_SPINE_X_NM, y, "met2", "met3")
+        r.ring_to_spine(c.vss, ring_side(p[name], "west"), VSS_SPINE_X_NM, y)
 
     # bottom plates of the filter, MN1's sources
     column = pin(p["filter"], c.vss, m3)
@@ -305,15 +309,8 @@ def _supplies(c: PowerDetector, p: dict[str, Placed], r: Routing) -> None:
     top = max(box(p["current_reference"])[3], centre_y(pin(p["target_upper"], c.vdd, t.MET2)))
     r.port(c.vdd, "met3", [(VDD_SPINE_X_NM, 2000), (VDD_SPINE_X_NM, top)])
     for name in ("target_diode", "amplifier", "current_reference"):
-        y = mid(box(p[name])[1], box(p[name])[3])
-        x = ring_side(p[name], "west")
-        r.run(c.vdd, "met2", [(VDD_SPINE_X_NM, y), (x, y)])
-        r.via(c.vdd, x, y, "met1", "met2")
-        r.via(c.vdd, VDD_SPINE_X_NM, y, "met2", "met3")
-    x, y = ring_side(p["mirrors"], "east"), ring_side(p["mirrors"], "south")
-    r.run(c.vdd, "met2", [(x, y), (VDD_SPINE_X_NM, y)])
-    r.via(c.vdd, x, y, "met1", "met2")
-    r.via(c.vdd, VDD_SPINE_X_NM, y, "met2", "met3")
+        r.ring_to_spine(c.vdd, ring_side(p[name], "west"), VDD_SPINE_X_NM, mid(box(p[name])[1], box(p[name])[3]))
+    r.ring_to_spine(c.vdd, ring_side(p["mirrors"], "east"), VDD_SPINE_X_NM, ring_side(p["mirrors"], "south"))
     rail = pin(p["target_upper"], c.vdd, m2)
     x, y = rail.x0 + 1500, centre_y(rail)
     r.via(c.vdd, x, y, "met2", "met4")
@@ -327,3 +324,7 @@ def describe(cell: PowerDetector) -> Block:
     return Block(cell.name, tuple(placed.values()), tuple(routing.wires), tuple(routing.vias),
                  tuple(routing.pins), alike=((cell.rectifier.inp, cell.rectifier.inn),
                                              (cell.mirrors.diode_a, cell.mirrors.diode_b)))
+
+
+def draw(cell: PowerDetector):
+    return block.draw(describe(cell))

@@ -19,10 +19,11 @@ def stack_rails(nets, start: int, upward: bool = True) -> dict[str, tuple[int, i
     return rails
 
 
-def via_y(rail: tuple[int, int]) -> tuple[int, int]:
-    cy = (rail[0] + rail[1]) // 2 - t.VIA_1A // 2
+def via_y(rail: tuple[int, int], size: int = t.VIA_1A) -> tuple[int, int]:
+    """Lower and upper edge of a via of `size` centred on a rail, on the grid."""
+    cy = (rail[0] + rail[1]) // 2 - size // 2
     cy -= cy % 5
-    return cy, cy + t.VIA_1A
+    return cy, cy + size
 
 
 def strip_to_rails(d: Drawing, x: int, y_from: int, own: tuple[int, int], rails, net: str) -> None:

@@ -7,7 +7,7 @@ from ..describe import MirrorPair, Mos, Ring
 from ..draw import mos
 from ..draw.mos import Row
 from ..draw.ring import guard_ring_around
-from ..draw.route import RAIL_SPACE_NM, boundary, stack_rails, strip_to_rails
+from ..draw.route import RAIL_SPACE_NM, boundary, stack_rails, strip_to_rails, via_y
 from ..draw.shapes import Drawing, Label
 from ..tech import sky130 as t
 from .mirror import SUPPLY_RAIL_NM
@@ -199,7 +199,7 @@ def draw(cell: MirrorPair) -> Drawing:
     places = {cell.diode_a: first, cell.output_a: first + JOINER_PITCH_NM,
               cell.diode_b: left + right - first, cell.output_b: left + right - first - JOINER_PITCH_NM}
     for net, x in places.items():
-        ys = [via_y_2(rails[net]) for rails, _ in rows]
+        ys = [via_y(rails[net], t.VIA2_1A)[0] for rails, _ in rows]
         for vy in ys:
             d.add(t.VIA2, x - t.VIA2_1A // 2, vy, x + t.VIA2_1A // 2, vy + t.VIA2_1A)
         joiner = d.add(t.MET3, x - JOINER_NM // 2, min(ys) - t.M3_4, x + JOINER_NM // 2,
@@ -215,8 +215,3 @@ def draw(cell: MirrorPair) -> Drawing:
     boundary(d, flip_y=False)
     return d
 
-
-def via_y_2(rail: tuple[int, int]) -> int:
-    """Lower edge of a via2 centred on a met2 rail, on the grid."""
-    cy = (rail[0] + rail[1]) // 2 - t.VIA2_1A // 2
-    return cy - cy % 5
