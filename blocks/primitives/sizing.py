@@ -90,8 +90,8 @@ def describe_pair(target: PairTarget) -> DiffPair:
 PAIR_TARGETS = (PairTarget("ndiffpair", "nfet", ua(20), gm_over_id=12.0, sigma_mv=0.9, body="vss"),)
 BENCH_TAIL_CURRENTS = {t.name: t.i_tail for t in PAIR_TARGETS}
 
-# Low-threshold pfet pair shaped as the detector's servo pair (doc/power_detector.rst)
-PFET_PAIRS = (diffpair.describe("pdiffpair", Mos("pfet_lvt", nm(5000), nm(1000)), 2,
+# Standard pfet pair shaped as the detector's servo pair (doc/power_detector.rst)
+PFET_PAIRS = (diffpair.describe("pdiffpair", Mos("pfet", nm(5000), nm(1000)), 2,
                                 Ring(RING["width"], RING["clearance"], "vdd"), dummies=1, pin_side=Side.NORTH),)
 
 # Resistor pair shaped as the detector's Rout/Rout' (mismatch in doc/primitives.rst)
