@@ -80,6 +80,18 @@ def test_spice_devices_carry_the_drawn_fingers(cell):
     assert dummy["d"] == dummy["g"] == dummy["s"] == cell.supply_net
 
 
+# The statement of work allows these four devices and no other.
+ALLOWED_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+                  "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1"}
+
+
+@pytest.mark.parametrize("cell", sizing.CELLS, ids=lambda c: c.name)
+def test_every_example_uses_only_the_allowed_devices_and_no_lvtn(cell):
+    models = set(re.findall(r"sky130_fd_pr__\w+", build_views.netlist(cell)))
+    assert models and models <= ALLOWED_MODELS, sorted(models - ALLOWED_MODELS)
+    assert not build_views.draw(cell).on(t.LVTN)
+
+
 @pytest.mark.parametrize("finger_nm", [4_999_995, 5_000_005], ids=["w_9999.99um", "w_10000.01um"])
 def test_spice_w_keeps_every_nm(finger_nm):
     """A 1:2 mirror's diode has nf = 2, so its w is twice the finger: just under and just over 10 mm."""
