@@ -3,7 +3,7 @@ diff pair input-referred systematic offset with equal loads
 * A controlled source closes a loop from the outputs back to inp and nulls outp - outn;
 * the input difference that it needs is the offset. benches/diffpair_post.py measures it
 * again with numpy on the wrdata tables. The nfet pair ndiffpair has its tail sunk to
-* ground and its loads to vdd; the low-threshold pfet pair pdiffpair is its mirror image,
+* ground and its loads to vdd; the pfet pair pdiffpair is its mirror image,
 * and its common mode follows the same sweep.
 Vsupply vdd 0 {vdd}
 Vcm vcm 0 0.9

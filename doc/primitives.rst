@@ -36,10 +36,10 @@ itself with gdstk on the kit's layers. No kit cell or PCell is copied.
      - fingers 2.50 um wide and 3.75 um long, 4 fingers a device
      - 42.26 by 7.155
    * - ``pdiffpair``
-     - low-threshold pfet differential pair in the shape of the detector's servo pair, row
-       ABBA, n-well with an n+ tap ring; the tail is a port
+     - pfet differential pair in the shape of the detector's servo pair, row ABBA, n-well
+       with an n+ tap ring; the tail is a port
      - fingers 5 um wide and 1 um long, 4 fingers a device
-     - 14.98 by 9.595
+     - 14.87 by 9.595
    * - ``rpair``
      - two res_xhigh_po resistors of four units each in series, row ABABBABA, one dummy unit
        at each end, p+ tap ring
@@ -465,16 +465,27 @@ in SIGNOFF PASS and took 10.9 s.
      - missed, stretch
 
 The run of issue 11 (``signoff run signoff/primitives.toml``, 2026-12-21, SIGNOFF PASS)
-adds ``pdiffpair`` and ``pairblock``. ``diffpair_offset`` judges both pairs: ``pdiffpair``
-gives 0.072 to 0.077 mV, worst at ss, -40 C. The own stretch row ``pdiffpair_match``
-(within 3 mV, as ``diffpair_match``) misses with -11.08 to +11.02 mV over 40 samples: the
-pair's 20 um^2 a device give an A_VGS of about 11.6 mV um for the low-threshold pfet,
-three times the nfet's 3.9 mV um. In the detector that offset only moves the servo's
-level, which both paths share. The match
-bench draws each sample's mismatch in the order of its netlist, so adding ``pdiffpair``
-moved the samples of the cells after it: ``res_match`` reads -3.72 to +3.78 % and
-``mim_match`` -0.204 to +0.171 % in that run. ``pairblock`` has no bench. DRC, LVS and the
-layout rule check judge it.
+adds ``pdiffpair`` and ``pairblock``. ``pairblock`` has no bench. DRC, LVS and the layout
+rule check judge it.
+
+``pdiffpair`` was first drawn on the low-threshold pfet. It now uses the standard
+``pfet_01v8`` at the same shape, because the statement of work allows only the four devices
+named at the top of this page. The ring clears everything drawn inside it, and lvtn reached
+0.055 um further than psdm on each side, so the outline narrows by 0.11 um. The figures
+below come from the signoff 1.6c run of ``signoff run signoff/primitives.toml`` on
+2026-12-21 on 8 cores, after the move. It took 27.5 s and ended in SIGNOFF PASS.
+
+- ``diffpair_offset`` judges both pairs. ``pdiffpair`` gives 0.0799 to 0.0813 mV over the
+  nine conditions, worst at ss, -40 C.
+- The own stretch row ``pdiffpair_match`` (within 3 mV, as ``diffpair_match``) misses with
+  -5.39 to +5.86 mV over 40 samples, half of what the low-threshold pair gave. The pair's
+  20 um^2 a device give an A_VGS of about 5.9 mV um for the standard pfet, against the
+  nfet's 3.9 mV um. In the detector an offset of the servo pair only moves the servo's
+  level, which both paths share.
+- The match bench draws each sample's mismatch in the order of its netlist, so changing
+  the model of ``pdiffpair`` moved the samples of the cells after it. ``res_match`` reads
+  -3.14 to +3.88 % and ``mim_match`` -0.130 to +0.132 %. Every other row reads as in the
+  table and in the paragraph below.
 
 The mirror pair ``pmirrorpair`` joined later in issue 11, and the ``mirror`` bench measures
 both of its 1:4 mirrors. With it, ``mirror_ratio`` is worst at 0.491 % (the replica's
@@ -483,7 +494,7 @@ mirror, ff, -40 C) and spans 0.373 to 0.491 % over the nine conditions, in the
 earlier mirrors read as in the table. The match bench does not hold the mirror pair, so the
 mismatch rows are unchanged.
 
-Two stretch rows miss in the run of issue 8, and three in that of issue 11.
+Two stretch rows miss in the run of issue 8, and three in the later runs.
 
 - ``res_match`` misses as the sizing predicted. The resistors of ``rpair`` have 40 um^2
   each, and 0.5 % at 3 sigma would need about 1500 um^2.
@@ -633,11 +644,18 @@ Three limits of these runs are worth knowing.
 - Mismatch at a crossing comes only from these ``signoff sim`` runs. A whole
   ``signoff run`` of the file takes mismatch at its typical corner only.
 
-The low-threshold pfet pair ``pdiffpair`` came later, in issue 11, and ran at the same four
-crossings with ``make crossings-primitives`` on 2026-12-21. Its offset is 0.078 mV at
-``slow_cold_low``, 0.073 mV at ``fast_hot_low``, 0.076 mV at ``slow_mos_fast_rc`` and
-0.075 mV at ``fast_mos_slow_rc``, and ``diffpair_twice`` stays at 5e-8 mV or less. In the
-same run the other cells' systematic figures equal those above to the digits shown.
+The pfet pair ``pdiffpair`` came later, in issue 11. On the standard ``pfet_01v8`` it ran at
+the same four crossings with ``make crossings-primitives`` (signoff 1.6c, 2026-12-21,
+3 min 17 s on 8 cores). Its offset is 0.083 mV at ``slow_cold_low``, 0.082 mV at
+``fast_hot_low``, 0.081 mV at ``slow_mos_fast_rc`` and 0.080 mV at ``fast_mos_slow_rc``, and
+``diffpair_twice`` stays at 4e-8 mV or less. The match bench gives its offset a sigma of
+1.87 to 1.88 mV over the 40 samples at each crossing.
+
+In the same run the other cells' systematic figures equal those above to the digits shown,
+except ``ndiffpair``'s ``diffpair_twice`` at ``slow_mos_fast_rc``, which reads 1e-14 mV.
+As at the nominal corners, the cells after ``pdiffpair`` take other mismatch samples.
+``res_match`` reads -3.14 to +3.87 % at ``slow_mos_fast_rc`` and -3.14 to +3.88 % at the
+other three crossings, and ``mim_match`` -0.129 to +0.132 % at all four.
 
 The mirror pair ``pmirrorpair`` came in the same issue and ran at the four crossings with
 ``make crossings-primitives`` on 2026-12-21, with the ``mirror`` bench measuring both of

@@ -47,7 +47,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 | `nmirror3` | nfet current mirror 1:3, row ODOOOODO, one dummy at each end, p+ tap ring | fingers 3.10 um wide by 4.19 um long, 4 fingers a unit | 82.42 um by 6.775 um |
 | `pmirror1` | pfet current mirror 1:1 (the detector's MP2/MP3 shape), row DOOD, n-well with n+ tap ring | fingers 17.31 um wide by 3.03 um long, 4 fingers a unit | 35.17 um by 21.095 um |
 | `ndiffpair` | nfet differential pair, row ABBA, one gate bar a finger pair, p+ tap ring; the tail is a port | fingers 2.50 um wide by 3.75 um long, 4 fingers a device | 42.26 um by 7.155 um |
-| `pdiffpair` | low-threshold pfet differential pair (the detector's servo pair shape), row ABBA, n-well with n+ tap ring; the tail is a port | fingers 5 um wide by 1 um long, 4 fingers a device | 14.98 um by 9.595 um |
+| `pdiffpair` | pfet differential pair (the detector's servo pair shape), row ABBA, n-well with n+ tap ring; the tail is a port | fingers 5 um wide by 1 um long, 4 fingers a device | 14.87 um by 9.595 um |
 | `rpair` | two res_xhigh_po resistors of four units each in series, row ABABBABA, one dummy unit at each end, p+ tap ring | units 1 um wide with a 10 um body | 15.73 um by 19.84 um |
 | `nswitch` | RF switch nfet in a deep n-well isolated p-well, res_xhigh_po gate and body resistors, n-well ring with n+ tap, p+ substrate ring | 8 fingers 5 um wide by 0.15 um long; resistors 1 um wide with a 10 um body | 15.80 um by 17.165 um |
 | `mimpair` | two MIM capacitors of four units each, ABBA over BAAB inside a ring of dummy units, p+ tap ring | units of 5 um by 5 um | 41.41 um by 25.28 um |
