@@ -16,6 +16,20 @@ decks on the schematic of that change as first drawn, with the standard pfet pai
 servo and mirror units of 0.5 um. The fixes came after it, and the last column names the
 runs that cover them.
 
+Two more reviews were made while the first drawn detector stood at an offset of about
+150 mV. The first read the detector's offset and gave T1 to T8. Its four studies tested
+the verdict that the offset row is out of reach, the low supply and the target reference.
+They ran the project's own benches on edited copies of the schematic, and their figures are
+examples of each failing case. The trial cores keep the studies' names. C15 is the core
+resized to Vq near 0.1 V with an ideal current target, C12 and C14 are earlier trials on
+the way to it, and C17P10 is C15's core with a servo that holds the replica's MN1 drain at
+0.145 V. The second review was made by one reviewer with no part in the change that the
+first brought. It read that change, ran C15 at a few more points and gave U1 to U5. It
+also found the replica fault caught at every condition, with 7.3 to 11.7 mV of shift, and
+240 more offset samples on the schematic cheap at about 1 s each. The fixes are being made
+in the redesign of the detector on the schematic, so no run covers them yet, and the last
+column names the runs that will.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 7 30 28
@@ -276,3 +290,155 @@ runs that cover them.
      - Every bench that starts from an operating point sets the nodes vdet, vref, vbias,
        vtarget and diode. The offset, start-up and servo benches start from a supply ramp.
      - ``benches/detector_sweep_common.sp`` and ``benches/detector_step.sp``.
+   * - T1
+     - The offset budget (doc/power_detector.rst, "Budgets") kept the first design's Vq and
+       compression, so neither "lowering Vq does not help" nor "out of reach" follows from
+       it. After extraction the drawn design reads 152 to 161 mV at mean plus 3 sigma, with
+       a relative sigma of 4.4 to 6.2 % and sigma(y0) / y(-18 dBm) of 0.23 to 0.32. A core at
+       Vq 0.092 V with ten times the matched areas reads 5.66 mV at worst and 0.82 dB of log
+       error, and meets all five binding rows at the nine conditions on the schematic with
+       an ideal target.
+     - high
+     - The budget is written as sigma(y0) / y(-18 dBm) = sigma_rel / (delta I / Iq at
+       -18 dBm). The window rows need that ratio near 0.08, not 0.01, so the detector is
+       redesigned at Vq near 0.1 V.
+     - Not built. The low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
+       offset") will cover it. Open row ``detector:spec:offset``.
+   * - T2
+     - The schematic view counts too little mismatch, since the kit draws one mismatch per
+       instance whatever its m. At tt, 27 C, MP3 written with m=8 counts as one device of
+       0.22 um^2 and gives a sigma(y0) of 63.9 mV, against 45.3 mV with its units as
+       fingers. The extracted netlist, whose units are separate devices, reads 4.9 % of Vq.
+     - high
+     - Every SPICE view writes matched units as separate instances or as fingers. The
+       schematic and extracted sigma are recorded side by side.
+     - Not built. The low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
+       offset") will cover it, with the schematic and extracted sigma side by side. Open row
+       ``detector:spec:offset``.
+   * - T3
+     - The low-Vq core compresses at MN1's drain, at VDD - Vsg(MP2), which follows the
+       supply. At 1.62 V the slope is 0.008 mV/dB at ``slow_cold_low`` and the range 4.2 dB
+       at ``fast_hot_low``. A target that follows VDD still gives a log error of 5.36 dB at
+       the first and 2.00 dB at the second.
+     - high
+     - The compression is set against vss (doc/power_detector.rst, "Redesign for the
+       offset"). The four crossings and 1.98 V run on the schematic before layout.
+     - Not built. The low-Vq redesign's runs at the four crossings and at 1.98 V on the
+       schematic (doc/power_detector.rst, "Redesign for the offset") will cover it. Open row
+       ``unbuilt:run:crossings_power_detector``.
+   * - T4
+     - The detector's floorplan places its cells at typed coordinates, so a resized design
+       cannot be drawn. A retune trial at Vq 0.59 VDD stopped the build, where a vss drop
+       touched the vdd wire of the resized bank.
+     - medium
+     - Every position derives from the instances' outlines and the sizing. A test draws the
+       detector at three sets of sizing targets.
+     - Not built. A test that draws three sets of targets will come with the redesign's
+       floorplan (doc/power_detector.rst, "Floorplan").
+   * - T5
+     - CI extracts capacitance only, so the gate and wiring resistance of the RF path are
+       never measured. An rc extraction of the first layout, with 8,780 resistors, did not
+       finish one sweep in 8 CPU-minutes.
+     - medium
+     - An rc extraction runs outside CI at tt, 27 C and at each row's worst condition, and
+       is recorded with the generator that made it. Own rows hold the capacitance-only
+       figures to it.
+     - Not built. An rc reference run of the redesign's layout, outside CI, with its own
+       rows, will cover it.
+   * - T6
+     - A 3 sigma over 40 samples moves when the order of the netlist changes, with no change
+       of design. A layout refactor moved the offset from 161.1 to 152.2 mV (-5.5 %).
+     - medium
+     - The schematic keeps the offset within 4.5 mV. The figures and the reasons in
+       ``signoff/pending`` are made again on the final commit.
+     - Not built. The low-Vq redesign's offset runs on the schematic (doc/power_detector.rst,
+       "Redesign for the offset") will cover it, against 4.5 mV. Open row
+       ``detector:spec:offset``.
+   * - T7
+     - The servo pair and the pfet pair primitive use pfet_01v8_lvt, which is not one of the
+       statement of work's four devices, and its mismatch is about twice the standard
+       pfet's. The rows of ``pdiffpair`` read 11.0 mV at 3 sigma, against 3 mV in an own
+       stretch row. The kit's threshold mismatch is 10.89 mV um against 5.856 mV um.
+     - medium
+     - Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 are used. The servo pair
+       and the pfet pair primitive return to pfet_01v8, which undoes the servo pair of A3.
+     - Not built. The pfet pair primitive's rows on pfet_01v8 (doc/primitives.rst,
+       "Results") and the low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
+       offset") will cover it.
+   * - T8
+     - A target on current, or on Vref, is the wrong bias quantity for the low-Vq core,
+       whose window is set at MN1's drain. With a current target, C15's window is -3.5 to
+       +2 % of Iq at the hot and fast corners, against 3.5 to 5 % (sigma) from the mismatch
+       of the reference and the servo. The drain's sigma is 11 to 14 mV against about 20 mV
+       of window.
+     - high
+     - The servo holds the drain of the replica's MN1 at a share of VDD. In C17P10 this gave
+       a drain sigma of about 5 mV and a window of about 25 mV either side, and met all five
+       binding rows and both 1.62 V crossings on the schematic.
+     - Not built. The low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
+       offset") will cover it. Open rows ``detector:spec:offset`` and
+       ``unbuilt:run:crossings_power_detector``.
+   * - U1
+     - The ratio budget was stated at tt, 27 C, where it hides most of the offset margin.
+       C15's sigma(y0) is 1.47 mV at tt, 27 C but 1.83 mV at ss, -40 C, so a design at a
+       ratio of 0.075 at tt, 27 C reads about 7.4 mV at ss, -40 C. C15 itself misses the
+       margins kept before layout with 5.66 mV against 4.5 mV and 0.816 dB against 0.8 dB,
+       and its 0.911 mW leaves out the target's 11 uA.
+     - high
+     - The budget is written at each of the six offset conditions, worst at ss, -40 C, with
+       the margin, and the sizing code prints it there. The reference's current counts in
+       the power.
+     - Not built. The sizing code's budget at the six offset conditions and the low-Vq
+       redesign's runs (doc/power_detector.rst, "Redesign for the offset") will cover it.
+       Open row ``detector:spec:offset``.
+   * - U2
+     - The window rows are steep in Iq, and the target reference was given no tolerance.
+       C15 at ff, 125 C gives a log error of 0.13 dB with Iq 5 % high, 0.79 dB with 10 %,
+       1.41 dB and an mdp of -17.26 dBm with 12.5 %, and 4.49 dB with 17.6 %, which a target
+       voltage held over the R corners gives at low R. The mismatch of the servo and the
+       target alone spreads Vref by 3.2 to 3.9 % of Vq (sigma).
+     - high
+     - The tolerance of Iq is measured first, at 5, 10 and 15 % either side at the hot and
+       cold corners, and written in the sizing code. The reference's error plus the bias
+       path's 3 sigma stays inside it. The sweep runs at the two offset samples of most
+       extreme Vref at ss and ff, 125 C.
+     - Not built. The sizing code's tolerance of Iq and the low-Vq redesign's sweeps at the
+       two extreme samples (doc/power_detector.rst, "Redesign for the offset") will cover
+       it. Open rows ``detector:spec:log_error`` and ``detector:spec:mdp``.
+   * - U3
+     - The offset rows pass a bias that is still starting. C12 at ss, -40 C met the offset
+       at 5.35 mV while it drifted by up to 1,647 uV in the last 0.5 us, with Vref 0.0668 to
+       0.0913 V. A Vref band from 0.9 times the least to 1.1 times the greatest target
+       (0.066 to 0.129 V) passes it.
+     - high
+     - Own rows hold the drift of every sample on the offset and startup benches to at most
+       about 60 uV, and Vref to bounds around each condition's nominal. The bench lengths
+       come from a start-up time that the sizing code reports.
+     - Not built. The low-Vq redesign's offset and startup runs (doc/power_detector.rst,
+       "Redesign for the offset") will cover it, with own rows on drift and Vref. Open row
+       ``detector:spec:offset``.
+   * - U4
+     - Nothing ramps VDD at 1.62 V, so a bias that stays dead there passes every run planned
+       for the detector. C14 met all nine sweeps, but its offset bench, started from a ramp,
+       left Vref at 2 to 3 uV at ss, -40 C. C15 at 1.62 V, ss, -40 C has its servo at the
+       rail, with vbias 1.283 V and Vref 78 mV against 96 mV.
+     - high
+     - The startup bench and the 40 offset samples run at the four crossings and at 1.98 V,
+       with bounds from the sizing code.
+     - Not built. The low-Vq redesign's startup and offset runs at the four crossings and at
+       1.98 V (doc/power_detector.rst, "Redesign for the offset") will cover it. Open row
+       ``unbuilt:run:crossings_power_detector``.
+   * - U5
+     - Neither of the named routes to a compression against vss fits the resized core as it
+       stands. At ss, -40 C and 24 uA, C15's MP2 needs a Vsg of 1.684 V, more than 1.62 V,
+       so a cascode has no headroom. Eight times the mirror width gives 1.341 V but puts
+       1.52 pF on the mirror node, 6.4 ns against a tau_max of 3.85 ns. The low-threshold
+       pfet has an A_VGS of 11.6 mV um against 6.4, which would put the offset near 7.5 mV,
+       and it is not one of the statement of work's four devices.
+     - medium
+     - The mirror is first sized for headroom at 1.62 V, ss, -40 C, and the offset split is
+       then made again. The mirror node's C/gm counts in tau_max. Only the four devices are
+       used, so the servo pair and the pfet pair primitive return to pfet_01v8 as in T7.
+     - Not built. The sizing code's headroom and tau_max at 1.62 V, ss, -40 C and the
+       low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the offset") will
+       cover it.
