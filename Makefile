@@ -4,6 +4,8 @@
 #   make crossings-primitives  each primitive bench at the supply crossings (not in CI)
 #   make crossings-detector    the detector's sweep at the supply crossings (not in CI)
 #   make reference-detector    the detector's reference sweep, which the cut_* rows read (not in CI)
+#   make redesign-detector     the low-Vq redesign on the schematic: every bench at nine
+#               conditions, its window trials, offset split and crossings (not in CI)
 #   make test   the views, pytest, the layout rule check, then `signoff run` on every
 #               configuration, whole; prints signoff/pending. Only a last line
 #               SIGNOFF PASS is signed off.
@@ -13,7 +15,7 @@ PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives crossings-detector reference-detector avt clean
+.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives crossings-detector reference-detector views-redesign redesign-detector redesign-nominal redesign-window redesign-split redesign-crossings avt clean
 
 all: views
 
@@ -90,6 +92,77 @@ reference-detector: views
 	  --out build/reference/detector/ss > build/reference-detector-ss.log 2>&1 & \
 	wait
 	$(PY) -m blocks.power_detector.reference build/reference/detector benches/detector_reference.txt
+
+# The low-Vq redesign on the schematic (doc/power_detector.rst, "Redesign for the offset").
+# Each run writes build/redesign-runs/NAME/spec/values.csv and a log beside it. JOBS cores.
+JOBS          ?= 8
+REDESIGN      := signoff/redesign/detector.toml
+REDESIGN_RUNS := build/redesign-runs
+WINDOW        := tt:125 ss:125 ff:-40 ff:27 ff:125
+CROSSINGS_RD  := $(CROSSINGS) slow_cold_high:-40 fast_hot_high:125
+
+views-redesign: $(VENV)/.installed
+	$(PY) blocks/build_views.py redesign build/redesign
+
+redesign-detector: redesign-nominal redesign-window redesign-split redesign-crossings
+
+# Every bench at the nine conditions; the offset at its six with 40 samples each
+redesign-nominal: views-redesign
+	@mkdir -p $(REDESIGN_RUNS); for bench in sweep loaded offset startup step servo; do \
+	  echo "== $$bench"; \
+	  signoff sim $(REDESIGN) $$bench --schematic -j $(JOBS) --out $(REDESIGN_RUNS)/$$bench \
+	    > $(REDESIGN_RUNS)-$$bench.log 2>&1 || { tail -20 $(REDESIGN_RUNS)-$$bench.log; exit 1; }; \
+	  grep -E "^row" $(REDESIGN_RUNS)-$$bench.log; \
+	done
+
+# The drain target moved by 10 and 20 mV each way at the hot and cold corners, and by the
+# bias path's 3 sigma each way at ss and ff, 125 C; then the trial of a 1:2 mirror
+redesign-window: views-redesign
+	@mkdir -p $(REDESIGN_RUNS)/window; for variant in drain_m20 drain_m10 drain_p10 drain_p20 bias_low bias_high; do \
+	  for condition in $(WINDOW); do \
+	    corner=$${condition%%:*}; temp=$${condition##*:}; \
+	    case $$variant:$$condition in bias_*:tt:125|bias_*:ff:-40|bias_*:ff:27) continue;; esac; \
+	    echo "$$variant $$corner $$temp"; \
+	  done; \
+	done | xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(REDESIGN) sweep --schematic -D variant=$$0 \
+	  --corner $$1 --at temp=$$2 -j 1 --out $(REDESIGN_RUNS)/window/$$0_$$1_$$2 \
+	  > $(REDESIGN_RUNS)/window-$$0_$$1_$$2.log 2>&1; grep -E "^sweep" $(REDESIGN_RUNS)/window-$$0_$$1_$$2.log \
+	  | sed "s/^/$$0 /" | cut -c1-400'
+	@for bench in sweep offset; do \
+	  echo "== $$bench, mirror_ratio_2"; \
+	  signoff sim $(REDESIGN) $$bench --schematic -D variant=mirror_ratio_2 -j $(JOBS) \
+	    --out $(REDESIGN_RUNS)/window/mirror_ratio_2_$$bench > $(REDESIGN_RUNS)/window-mirror_ratio_2_$$bench.log 2>&1; \
+	  grep -E "^row (log_error|dynamic_range|mdp|power|offset) " $(REDESIGN_RUNS)/window-mirror_ratio_2_$$bench.log; \
+	done
+
+# The offset with one matched group's mismatch alone, at the six offset conditions, for
+# the redesign and the drawn detector; and the drawn detector's schematic offset and sweep
+redesign-split: views-redesign
+	@mkdir -p $(REDESIGN_RUNS)/split; for variant in only_rectifier only_mirrors only_load; do \
+	  for config in $(REDESIGN):$$variant signoff/redesign/drawn.toml:drawn_$$variant; do \
+	    file=$${config%%:*}; name=$${config##*:}; echo "== offset, $$name"; \
+	    signoff sim $$file offset --schematic -D variant=$$name -j $(JOBS) \
+	      --out $(REDESIGN_RUNS)/split/$$name > $(REDESIGN_RUNS)/split-$$name.log 2>&1; \
+	    grep -E "^row offset " $(REDESIGN_RUNS)/split-$$name.log; \
+	  done; \
+	done
+	@for bench in offset sweep; do \
+	  echo "== the drawn detector's $$bench on the schematic"; \
+	  signoff sim signoff/detector.toml $$bench --schematic -j $(JOBS) \
+	    --out $(REDESIGN_RUNS)/split/drawn_$$bench > $(REDESIGN_RUNS)/split-drawn_$$bench.log 2>&1; \
+	  grep -E "^row (offset|log_error) " $(REDESIGN_RUNS)/split-drawn_$$bench.log; \
+	done
+
+# Sweep, start-up and 40 offset samples at the four crossings and at 1.98 V
+redesign-crossings: views-redesign
+	@mkdir -p $(REDESIGN_RUNS)/crossings; for crossing in $(CROSSINGS_RD); do \
+	  corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	  echo "== $$corner, $$temp C"; \
+	  signoff sim signoff/redesign/crossings.toml sweep startup offset --schematic --corner $$corner \
+	    --at temp=$$temp -j $(JOBS) --out $(REDESIGN_RUNS)/crossings/$$corner \
+	    > $(REDESIGN_RUNS)/crossings-$$corner.log 2>&1; \
+	  grep -E "^(sweep|startup|offset)" $(REDESIGN_RUNS)/crossings-$$corner.log | cut -c1-400; \
+	done
 
 # The mismatch constants that the mirror sizing uses (48 fixed-seed samples; about a minute).
 avt:

@@ -113,6 +113,8 @@ def sweep(folder: Path) -> dict[str, object]:
         "y_twice_mv": 1e3 * float(np.max(np.abs(y - points["y_meas"]))),
         "log_error_twice_db": twice(figures.log_errors_db, window["log_error_meas"]),
         "squarelaw_ratio": squarelaw_ratio(pin, y, gate_amplitude, rectifier),
+        "y18_mv": 1e3 * float(y[np.isclose(pin, WINDOW_DBM[0])][0]),
+        "vq_v": float(trace["vdet"][0]),
     }
 
 
@@ -246,7 +248,7 @@ def servo(folder: Path) -> dict[str, object]:
     }
 
 
-BENCHES = {"sweep": sweep_with_reference, "reference": sweep, "loaded": sweep, "offset": offset,
+BENCHES = {"sweep": sweep_with_reference, "reference": sweep, "redesign": sweep, "loaded": sweep, "offset": offset,
            "step": step, "servo": servo}
 
 

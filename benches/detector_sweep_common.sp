@@ -8,12 +8,10 @@
 * equation (2-1), and signoff/detector.limits.toml.
 
 * Point schedule
-* The including deck sets point_cycles, tau_max and tstep (benches/detector_schedule.sp).
+* The including deck sets point_cycles, tau_max and tstep (benches/detector_schedule.sp),
+* and rect_w, rect_l, rect_nf and the nodeset (benches/detector_design.sp).
 .param freq=2.4e9 points=36 pin_first=-30 pin_step=1 rsource=50
 .param period={1 / freq} tpoint={point_cycles / freq} tstop={points * point_cycles / freq}
-
-* Rectifier device XMN1 of views/spice/power_detector.spice, for the square-law prediction
-.param rect_w=24 rect_l=0.3 rect_nf=8
 
 .csparam freq={freq} points={points} pin_first={pin_first} pin_step={pin_step}
 .csparam period={period} tpoint={tpoint} tstop={tstop} tau_max={tau_max} vdd_v={vdd} tstep={tstep}
@@ -23,11 +21,6 @@ Vsupply vdd 0 {vdd}
 Bsource emf 0 V = sqrt(8 * rsource * 1e-3 * pow(10, (pin_first + pin_step * min(floor(time / tpoint), points - 1)) / 10)) * sin(2 * pi * freq * time)
 Rsource emf rfin {rsource}
 Xdut rfin vdet vref vdd 0 power_detector
-* The operating point has spurious solutions: at ss, 125 C with no nodeset, and, in some
-* mismatch samples of the first core with vdet and vref alone set, one with Vref hundreds of
-* volts below ground. Setting the gate bias, the target and the diode's node as well finds the
-* intended one (doc/design_review.rst, row A5).
-.nodeset v(vdet)=1.0 v(vref)=1.0 v(xdut.vbias)=0.65 v(xdut.vtarget)=1.0 v(xdut.diode)=1.0
 
 * Window edges
 * Two idle pulse sources put a breakpoint, and so a time step, on each edge of every point's

@@ -47,6 +47,42 @@ def build(out: Path) -> list[str]:
     return built
 
 
+def build_redesign(out: Path) -> list[str]:
+    """The SPICE views of the low-Vq detector, which has no drawing yet: the design and its
+    window trials, each in a folder of its own, and the design and the drawn detector with
+    the mismatch of one matched group alone."""
+    built = []
+    for variant, targets in detector_sizing.held_drain_variants().items():
+        cell = detector_sizing.size_held_drain(targets).cell
+        spice.write(netlist(cell), out / variant / f"{cell.name}.spice")
+        built.append(variant)
+    design, drawn = netlist(detector_sizing.HELD_DRAIN.cell), netlist(detector_sizing.CELL)
+    for variant, group in detector_sizing.MISMATCH_GROUPS.items():
+        spice.write(mismatch_alone(design, group), out / variant / f"{detector_sizing.CELL.name}.spice")
+        spice.write(mismatch_alone(drawn, group), out / f"drawn_{variant}" / f"{detector_sizing.CELL.name}.spice")
+        built += [variant, f"drawn_{variant}"]
+    return built
+
+
+# The kit uses mult only in its mismatch terms, so a huge mult switches a device's mismatch off
+MISMATCH_OFF = "1e6"
+
+
+def mismatch_alone(text: str, group: tuple[str, ...]) -> str:
+    """A netlist whose devices outside `group` draw no mismatch."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("X") and line.split()[0][1:] not in group:
+            words = [word for word in line.split() if not word.startswith("mult=")]
+            line = " ".join(words + [f"mult={MISMATCH_OFF}"])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
-    names = build(Path(sys.argv[1] if len(sys.argv) > 1 else "build"))
-    print("built views of", " ".join(names))
+    if len(sys.argv) > 1 and sys.argv[1] == "redesign":
+        names = build_redesign(Path(sys.argv[2] if len(sys.argv) > 2 else "build/redesign"))
+        print("built the SPICE views of the redesign:", " ".join(names))
+    else:
+        names = build(Path(sys.argv[1] if len(sys.argv) > 1 else "build"))
+        print("built views of", " ".join(names))

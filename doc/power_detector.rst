@@ -908,10 +908,14 @@ holds it at its bound.
 Closing the budget at the same Vq would take each pair's area up by the square of its
 ratio to 0.1 %, for MN1 by some 3300 times. Its gate capacitance would then take most of
 the RF off the gate. The rectifier has to work in weak or moderate inversion to reach a
-knee low enough for the range (below), which sets gm/Id near its largest value. Lowering
-Vq does not help either, since the signal at -18 dBm shrinks with it: for a rectifier that
-is linear around its operating point, sigma(y) over y at an amplitude Vm is at least
-4 n UT sigma(VT) / Vm^2.
+knee low enough for the range (below), which sets gm/Id near its largest value.
+
+An earlier form of this page said that lowering Vq does not help, since the signal at
+-18 dBm shrinks with it. That held the 2 mV of sigma against this design's 200 mV of
+y(-18 dBm), a ratio of 0.01. The window rows do not need that much signal. They need
+y(-18 dBm) only a few times the 6 mV allowance, so the ratio sigma(y0) / y(-18 dBm) may
+be near 0.08, and at Vq near 0.1 V with larger matched areas the offset row can be met.
+Section "Redesign for the offset" gives that budget and the design built on it.
 
 Range
 ~~~~~

@@ -61,6 +61,17 @@ def test_sweep_figures_of_a_linear_response(tmp_path, bench):
     assert float(figures["mdp_dbm"]) == pytest.approx(-30.0)
     assert float(figures["slope_mv_per_db"]) == pytest.approx(15.0)
     assert figures["unsettled"] == "0"
+    # y = 15 mV/dB (Pin + 31 dBm) is 195 mV at the window's start, -18 dBm
+    assert float(figures["y18_mv"]) == pytest.approx(195.0, rel=1e-6)
+
+
+def test_quiescent_output_is_the_first_sample(tmp_path):
+    print("post sweep reads Vq from the operating point at t = 0")
+    folder = _case(tmp_path, SWEEP_TABLES)
+    trace = (folder / "detector_sweep.txt").read_text().splitlines()
+    first = float(trace[0].split()[1])
+    figures = _figures(_post(folder, "sweep"))
+    assert float(figures["vq_v"]) == pytest.approx(first, rel=1e-9)
 
 
 def test_power_by_hand(tmp_path):
@@ -304,7 +315,7 @@ def test_sweep_deck_follows_the_sizing():
     sys.path.insert(0, str(ROOT))
     from blocks.power_detector import sizing
     deck = "\n".join((ROOT / "benches" / name).read_text()
-                     for name in ("detector_schedule.sp", "detector_sweep_common.sp"))
+                     for name in ("detector_schedule.sp", "detector_design.sp", "detector_sweep_common.sp"))
     params = dict(re.findall(r"(\w+)=([\w.]+)", " ".join(line for line in deck.splitlines() if line.startswith(".param"))))
     assert int(params["point_cycles"]) == sizing.point_cycles(sizing.SIZED)
     assert float(params["tau_max"].rstrip("n")) == pytest.approx(sizing.tau_max_s(sizing.SIZED) * 1e9, abs=5e-3)
@@ -333,3 +344,21 @@ def test_the_reference_sweep_has_twice_the_points_length_at_an_8_ps_step():
 def test_both_sweeps_take_the_one_schedule(deck):
     text = (ROOT / "benches" / deck).read_text()
     assert text.index(".include detector_schedule.sp") < text.index(".include detector_sweep_common.sp")
+    assert text.index(".include detector_design.sp") < text.index(".include detector_sweep_common.sp")
+
+
+@pytest.mark.parametrize("deck", ["detector_sweep.sp", "detector_loaded.sp", "detector_offset.sp",
+                                  "detector_startup.sp", "detector_step.sp", "detector_servo.sp"])
+def test_each_redesign_deck_takes_its_own_design_file(deck):
+    print(f"benches/redesign/{deck} includes its own design file and the shared body")
+    text = (ROOT / "benches" / "redesign" / deck).read_text()
+    assert ".include detector_design.sp" in text
+    assert "\n.include ../detector_" in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_no_shared_body_names_a_design():
+    print("the shared bodies carry no nodeset and no rectifier size")
+    for body in (ROOT / "benches").glob("detector_*_common.sp"):
+        text = body.read_text()
+        assert ".nodeset" not in text and "rect_w=" not in text, body.name

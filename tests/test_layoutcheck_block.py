@@ -53,7 +53,7 @@ def test_detector_mirror_group_is_judged_common_centroid(detector):
     assert "* match: MP2 MP3 MP2R MP3R" in text
     for name, units in (("XMP2 ", 2), ("XMP3 ", 8), ("XMP2R ", 2), ("XMP3R ", 8)):
         line = next(line for line in text.splitlines() if line.startswith(name))
-        assert line.endswith(f"m={units}")
+        assert line.endswith(f"m={units} mult={units}")
 
 
 # --- joins by size -------------------------------------------------------------------------------

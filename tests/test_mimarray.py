@@ -100,9 +100,9 @@ def test_the_netlist_puts_each_top_plate_first():
     lines = spice.mimarray(mimarray.describe("mp", um(5), um(5), 4, RING)).split("\n")
     assert ".subckt mp ca cb bot vss" in lines
     assert "* match: Ca Cb" in lines
-    assert "XCa ca bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4" in lines
-    assert "XCb cb bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4" in lines
-    assert "XCdummy bot bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16" in lines
+    assert "XCa ca bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4 mult=4" in lines
+    assert "XCb cb bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4 mult=4" in lines
+    assert "XCdummy bot bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16" in lines
     assert lines.index("* match: Ca Cb") > lines.index(".subckt mp ca cb bot vss")
     assert lines[-2] == ".ends"
 

@@ -67,12 +67,12 @@ def test_isolation_fingers_of_the_detector_order():
 def test_spice_view_lists_each_isolation_pair_once_with_its_count():
     lines = spice.mirror_pair(PAIR).splitlines()
     iso = [line for line in lines if line.startswith("XMPiso")]
-    assert iso == ["XMPiso1 mirror vdd vdet vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2",
-                   "XMPiso2 refmirror vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2",
-                   "XMPiso3 vdet vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=6"]
+    assert iso == ["XMPiso1 mirror vdd vdet vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2 mult=2",
+                   "XMPiso2 refmirror vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2 mult=2",
+                   "XMPiso3 vdet vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=6 mult=6"]
     # two row ends and one between the pairs, on each of five rows
     dummy = next(line for line in lines if line.startswith("XMPdummy"))
-    assert dummy.endswith("m=15")
+    assert dummy.endswith("m=15 mult=15")
 
 
 def test_drawing_joins_each_net_on_one_met3_column_with_a_via2_on_every_row():

@@ -543,11 +543,33 @@ class TargetNetwork:
 
 
 @dataclass(frozen=True)
+class DrainTarget:
+    """The servo's target for a detector that holds its replica's mirror node: a share of
+    VDD from two resistors, `upper` from vdd and `lower` to vss."""
+    name: str
+    upper: Resistor             # vdd to vtarget
+    lower: Resistor             # vtarget to vss
+    vtarget: str = "vtarget"
+    vdd: str = "vdd"
+    vss: str = "vss"
+
+    def __post_init__(self):
+        name = f"DrainTarget {self.name}"
+        ends = {"upper": (self.upper, self.vdd, self.vtarget), "lower": (self.lower, self.vtarget, self.vss)}
+        for field, (resistor, p, n) in ends.items():
+            if not isinstance(resistor, Resistor):
+                raise UnitError(f"{name}.{field} must be a Resistor")
+            if (resistor.p, resistor.n) != (p, n):
+                raise UnitError(f"{name}.{field} runs from {resistor.p!r} to {resistor.n!r}, not {p!r} to {n!r}")
+
+
+@dataclass(frozen=True)
 class PowerDetector:
     """The 2.4 GHz power detector: a common-source rectifier MN1 through a pfet mirror into
-    an RC filter, a matched replica whose gate sees no RF, and a servo that holds the
-    replica's output at a target that rises with temperature, by setting the gate bias of
-    both.
+    an RC filter, a matched replica whose gate sees no RF, and a servo that sets the gate
+    bias of both. With a TargetNetwork the servo holds the replica's output Vref at a
+    target that rises with temperature; with a DrainTarget it holds the replica's mirror
+    node, MN1''s drain, at a share of VDD.
 
     Each matched group is a primitive's description whose nets are the detector's nets.
     """
@@ -559,8 +581,8 @@ class PowerDetector:
     coupling: Capacitor         # Cc, rfin to rfgate
     replica_coupling: Capacitor  # Cc', vss to refgate
     gate_bias: ResArray         # A: Rb (vbias to rfgate), B: Rb' (vbias to refgate)
-    target: TargetNetwork       # vtarget, rising with temperature
-    amplifier: DiffPair         # the servo amplifier's pfet pair: A on vtarget, B on vref
+    target: TargetNetwork | DrainTarget
+    amplifier: DiffPair         # the servo's pfet pair: A drives the load's diode, B drives vbias
     amplifier_load: Mirror      # its nfet mirror load; the output is vbias
     current_reference: Mirror   # pfet mirror: the reference diode and the amplifier's tail
     reference_resistor: Resistor
@@ -574,11 +596,12 @@ class PowerDetector:
     def __post_init__(self):
         kinds = {"rectifier": DiffPair, "mirrors": MirrorPair, "load": ResArray, "filter": CapArray,
                  "coupling": Capacitor, "replica_coupling": Capacitor, "gate_bias": ResArray,
-                 "target": TargetNetwork, "amplifier": DiffPair, "amplifier_load": Mirror,
+                 "target": (TargetNetwork, DrainTarget), "amplifier": DiffPair, "amplifier_load": Mirror,
                  "current_reference": Mirror, "reference_resistor": Resistor, "bypass": Capacitor}
         for field, kind in kinds.items():
             if not isinstance(getattr(self, field), kind):
-                raise UnitError(f"PowerDetector {self.name}.{field} must be a {kind.__name__}")
+                names = " or ".join(k.__name__ for k in (kind if isinstance(kind, tuple) else (kind,)))
+                raise UnitError(f"PowerDetector {self.name}.{field} must be a {names}")
         joins = {
             "MN1's drain is MP2's diode": (self.rectifier.outn, self.mirrors.diode_a),
             "MN1''s drain is MP2''s diode": (self.rectifier.outp, self.mirrors.diode_b),
@@ -590,10 +613,16 @@ class PowerDetector:
             "Cc' holds MN1''s gate": (self.replica_coupling.bottom, self.rectifier.inn),
             "Rb feeds MN1's gate": (self.gate_bias.na, self.rectifier.inp),
             "Rb' feeds MN1''s gate": (self.gate_bias.nb, self.rectifier.inn),
-            "the amplifier senses vref": (self.amplifier.inn, self.vref),
-            "the amplifier compares vtarget": (self.amplifier.inp, self.target.vtarget),
             "the amplifier drives vbias": (self.amplifier_load.output_net, self.gate_bias.pa),
         }
+        # A high Vref asks for less current, a high replica drain for more, so the two
+        # targets take the pair's inputs in opposite order
+        if isinstance(self.target, TargetNetwork):
+            joins["the amplifier senses vref"] = (self.amplifier.inn, self.vref)
+            joins["the amplifier compares vtarget"] = (self.amplifier.inp, self.target.vtarget)
+        else:
+            joins["the amplifier senses the replica's drain"] = (self.amplifier.inp, self.rectifier.outp)
+            joins["the amplifier compares vtarget"] = (self.amplifier.inn, self.target.vtarget)
         for what, (one, other) in joins.items():
             if one != other:
                 raise UnitError(f"PowerDetector {self.name}: {what}, but the nets are {one!r} and {other!r}")
@@ -605,3 +634,8 @@ class PowerDetector:
     @property
     def supply_net(self) -> str:
         return self.vss
+
+    @property
+    def held(self) -> str:
+        """The net that the servo holds at vtarget."""
+        return self.vref if isinstance(self.target, TargetNetwork) else self.rectifier.outp

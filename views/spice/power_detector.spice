@@ -8,14 +8,14 @@ XMN1R refmirror refgate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=8
 XMNdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2
 * mirrors MP2/MP3 and MP2'/MP3'
 * match: MP2 MP3 MP2R MP3R
-XMP2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
-XMP3 vdet mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=8
-XMP2R refmirror refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
-XMP3R vref refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=8
-XMPdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=15
-XMPiso1 mirror vdd vdet vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
-XMPiso2 refmirror vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2
-XMPiso3 vdet vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=6
+XMP2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2 mult=2
+XMP3 vdet mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=8 mult=8
+XMP2R refmirror refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2 mult=2
+XMP3R vref refmirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=8 mult=8
+XMPdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=15 mult=15
+XMPiso1 mirror vdd vdet vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2 mult=2
+XMPiso2 refmirror vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=2 mult=2
+XMPiso3 vdet vdd vref vdd sky130_fd_pr__pfet_01v8 w=0.44 l=0.5 nf=1 m=6 mult=6
 * output resistors Rout and Rout'
 * match: Rout1 Rout2 RoutR1 RoutR2
 XRout1 vss rout_a_1 vss sky130_fd_pr__res_xhigh_po w=2 l=4.83
@@ -26,9 +26,9 @@ XRoutdummy1 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=4.83
 XRoutdummy2 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=4.83
 * filter capacitors Cf and Cf'
 * match: Cf CfR
-XCf vdet vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=4
-XCfR vref vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=4
-XCfdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=16
+XCf vdet vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=4 mult=4
+XCfR vref vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=4 mult=4
+XCfdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=5.975 l=5.975 m=16 mult=16
 * coupling capacitors Cc and Cc'
 XCc rfin rfgate sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 m=1
 XCcR vss refgate sky130_fd_pr__cap_mim_m3_1 w=15.64 l=15.64 m=1
@@ -41,8 +41,8 @@ XRbR2 vbias rb_b_1 vss sky130_fd_pr__res_xhigh_po w=2 l=2.215
 XRbdummy1 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=2.215
 XRbdummy2 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=2.215
 * servo: target network, amplifier, its load and tail reference, vbias bypass
-XMPdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=32
-XMPdiodedummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=2
+XMPdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=32 mult=32
+XMPdiodedummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 m=2 mult=2
 XRdiode1 vss rdiode_1 vss sky130_fd_pr__res_xhigh_po w=1 l=120
 XRdiode2 rdiode_1 diode vss sky130_fd_pr__res_xhigh_po w=1 l=120
 XRupper1 vtarget rupper_1 vss sky130_fd_pr__res_xhigh_po w=1 l=116.425

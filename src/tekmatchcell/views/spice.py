@@ -4,7 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..describe import (MIM_MODEL, RES_MODEL, CapArray, Capacitor, DiffPair, Diode, Mirror, MirrorPair, Mos,
-                        PowerDetector, ResArray, Resistor, SwitchDevice, TargetNetwork)
+                        DrainTarget, PowerDetector, ResArray, Resistor, SwitchDevice, TargetNetwork)
 from ..primitives import mirrorpair
 from ..primitives.resarray import chain, units_of
 
@@ -19,7 +19,19 @@ def _um(length_nm: int) -> str:
 # scale it by 1u themselves.
 def _device(name: str, d: str, g: str, s: str, b: str, mos: Mos, fingers: int, units: int = 1) -> str:
     line = f"X{name} {d} {g} {s} {b} {mos.model} w={_um(mos.w.nm * fingers)} l={_um(mos.l.nm)} nf={fingers}"
-    return line if units == 1 else f"{line} m={units}"
+    return line + _units(units)
+
+
+def _units(units: int) -> str:
+    """m units in parallel. The kit draws one mismatch for each instance and scales it by
+    1/sqrt(w l mult), so mult=m gives the instance the mismatch of the mean of m separate
+    units, as the extracted netlist has them; m alone would count the units as one. LVS
+    drops mult."""
+    return "" if units == 1 else f" m={units} mult={units}"
+
+
+def _cap_units(units: int) -> str:
+    return " m=1" if units == 1 else _units(units)
 
 
 def mirror_devices(cell: Mirror, names=("diode", "out", "dummy")) -> list[str]:
@@ -117,9 +129,9 @@ def mimarray_devices(cell: CapArray, names=("Ca", "Cb", "Cdummy")) -> list[str]:
     a, b, dummy = names
     return [
         f"* match: {a} {b}",
-        f"X{a} {cell.top_a} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
-        f"X{b} {cell.top_b} {cell.bottom} {MIM_MODEL} {size} m={cell.units_per_cap}",
-        f"X{dummy} {cell.bottom} {cell.bottom} {MIM_MODEL} {size} m={cell.dummies}",
+        f"X{a} {cell.top_a} {cell.bottom} {MIM_MODEL} {size}{_cap_units(cell.units_per_cap)}",
+        f"X{b} {cell.top_b} {cell.bottom} {MIM_MODEL} {size}{_cap_units(cell.units_per_cap)}",
+        f"X{dummy} {cell.bottom} {cell.bottom} {MIM_MODEL} {size}{_cap_units(cell.dummies)}",
     ]
 
 
@@ -134,7 +146,7 @@ def mimarray(cell: CapArray) -> str:
 
 def capacitor(cell: Capacitor, name: str) -> str:
     return (f"X{name} {cell.top} {cell.bottom} {MIM_MODEL} w={_um(cell.unit_w.nm)} "
-            f"l={_um(cell.unit_l.nm)} m={cell.units}")
+            f"l={_um(cell.unit_l.nm)}{_cap_units(cell.units)}")
 
 
 def capacitor_cell(cell: Capacitor) -> str:
@@ -148,8 +160,10 @@ def resistor(cell: Resistor, name: str) -> list[str]:
             for k in range(cell.units)]
 
 
-def target_devices(cell: TargetNetwork) -> list[str]:
+def target_devices(cell: TargetNetwork | DrainTarget) -> list[str]:
     """The diode as units of one finger with its row's dummies, and each resistor as its units in series."""
+    if isinstance(cell, DrainTarget):
+        return [*resistor(cell.upper, "Rupper"), *resistor(cell.lower, "Rlower")]
     row = cell.diode_row
     return [
         _device("MPdiode", cell.node, cell.node, row.rail_net, row.ring.net, cell.diode, 1, cell.diode_units),
@@ -212,7 +226,8 @@ def power_detector(cell: PowerDetector) -> str:
         capacitor(cell.replica_coupling, "CcR"),
         "* gate bias resistors Rb and Rb'",
         *resarray_devices(cell.gate_bias, ("Rb", "RbR", "Rbdummy"), "rb_"),
-        "* servo: target network, amplifier, its load and tail reference, vbias bypass",
+        f"* servo: target {'network' if isinstance(cell.target, TargetNetwork) else 'divider'}, "
+        "amplifier, its load and tail reference, vbias bypass",
         *target_devices(cell.target),
         *diffpair_devices(cell.amplifier, ("MPtarget", "MPsense", "MPampdummy")),
         *mirror_devices(cell.amplifier_load, ("MNload", "MNout", "MNloaddummy")),
