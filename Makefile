@@ -15,7 +15,7 @@ PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives crossings-detector reference-detector views-redesign redesign-detector redesign-nominal redesign-window redesign-split redesign-crossings avt clean
+.PHONY: all views gds spice lef test pytest check-layout signoff pending crossings-primitives crossings-detector reference-detector views-redesign redesign-detector redesign-nominal redesign-window redesign-trials redesign-split redesign-crossings avt clean
 
 all: views
 
@@ -104,7 +104,7 @@ CROSSINGS_RD  := $(CROSSINGS) slow_cold_high:-40 fast_hot_high:125
 views-redesign: $(VENV)/.installed
 	$(PY) blocks/build_views.py redesign build/redesign
 
-redesign-detector: redesign-nominal redesign-window redesign-split redesign-crossings
+redesign-detector: redesign-nominal redesign-window redesign-trials redesign-split redesign-crossings
 
 # Every bench at the nine conditions; the offset at its six with 40 samples each
 redesign-nominal: views-redesign
@@ -116,7 +116,7 @@ redesign-nominal: views-redesign
 	done
 
 # The drain target moved by 10 and 20 mV each way at the hot and cold corners, and by the
-# bias path's 3 sigma each way at ss and ff, 125 C; then the trial of a 1:2 mirror
+# bias path's 3 sigma each way at ss and ff, 125 C
 redesign-window: views-redesign
 	@mkdir -p $(REDESIGN_RUNS)/window; for variant in drain_m20 drain_m10 drain_p10 drain_p20 bias_low bias_high; do \
 	  for condition in $(WINDOW); do \
@@ -128,11 +128,19 @@ redesign-window: views-redesign
 	  --corner $$1 --at temp=$$2 -j 1 --out $(REDESIGN_RUNS)/window/$$0_$$1_$$2 \
 	  > $(REDESIGN_RUNS)/window-$$0_$$1_$$2.log 2>&1; grep -E "^sweep" $(REDESIGN_RUNS)/window-$$0_$$1_$$2.log \
 	  | sed "s/^/$$0 /" | cut -c1-400'
-	@for bench in sweep offset; do \
-	  echo "== $$bench, mirror_ratio_2"; \
-	  signoff sim $(REDESIGN) $$bench --schematic -D variant=mirror_ratio_2 -j $(JOBS) \
-	    --out $(REDESIGN_RUNS)/window/mirror_ratio_2_$$bench > $(REDESIGN_RUNS)/window-mirror_ratio_2_$$bench.log 2>&1; \
-	  grep -E "^row (log_error|dynamic_range|mdp|power|offset) " $(REDESIGN_RUNS)/window-mirror_ratio_2_$$bench.log; \
+
+# Trials of more offset margin on the first sizing: the sweep at nine conditions and the
+# offset at six
+TRIALS := first_sizing mirrors_x2 rectifier_x1p5
+
+redesign-trials: views-redesign
+	@mkdir -p $(REDESIGN_RUNS)/trials; for trial in $(TRIALS); do \
+	  for bench in sweep offset; do \
+	    echo "== $$bench, $$trial"; \
+	    signoff sim signoff/redesign/trials.toml $$bench --schematic -D variant=$$trial -j $(JOBS) \
+	      --out $(REDESIGN_RUNS)/trials/$${trial}_$$bench > $(REDESIGN_RUNS)/trials-$${trial}_$$bench.log 2>&1; \
+	    grep -E "^row (log_error|dynamic_range|mdp|power|offset)," $(REDESIGN_RUNS)/trials-$${trial}_$$bench.log; \
+	  done; \
 	done
 
 # The offset with one matched group's mismatch alone, at the six offset conditions, for
@@ -143,14 +151,14 @@ redesign-split: views-redesign
 	    file=$${config%%:*}; name=$${config##*:}; echo "== offset, $$name"; \
 	    signoff sim $$file offset --schematic -D variant=$$name -j $(JOBS) \
 	      --out $(REDESIGN_RUNS)/split/$$name > $(REDESIGN_RUNS)/split-$$name.log 2>&1; \
-	    grep -E "^row offset " $(REDESIGN_RUNS)/split-$$name.log; \
+	    grep -E "^row offset," $(REDESIGN_RUNS)/split-$$name.log; \
 	  done; \
 	done
 	@for bench in offset sweep; do \
 	  echo "== the drawn detector's $$bench on the schematic"; \
 	  signoff sim signoff/detector.toml $$bench --schematic -j $(JOBS) \
 	    --out $(REDESIGN_RUNS)/split/drawn_$$bench > $(REDESIGN_RUNS)/split-drawn_$$bench.log 2>&1; \
-	  grep -E "^row (offset|log_error) " $(REDESIGN_RUNS)/split-drawn_$$bench.log; \
+	  grep -E "^row (offset|log_error)," $(REDESIGN_RUNS)/split-drawn_$$bench.log; \
 	done
 
 # Sweep, start-up and 40 offset samples at the four crossings and at 1.98 V

@@ -137,7 +137,7 @@ def test_only_the_four_devices():
 def test_units_in_parallel_draw_the_mismatch_of_their_mean():
     text = spice.power_detector(CELL)
     mp3 = next(line for line in text.splitlines() if line.startswith("XMP3 "))
-    assert mp3.endswith("m=8 mult=8")
+    assert mp3.endswith("m=4 mult=4")
     cc = next(line for line in text.splitlines() if line.startswith("XCc "))
     assert cc.endswith("m=1")
 
@@ -168,7 +168,7 @@ def test_mismatch_alone_keeps_the_group_units():
     text = spice.power_detector(CELL)
     alone = build_views.mismatch_alone(text, sizing.MISMATCH_GROUPS["only_mirrors"])
     mp3 = next(line for line in alone.splitlines() if line.startswith("XMP3 "))
-    assert mp3.endswith("m=8 mult=8")
+    assert mp3.endswith("m=4 mult=4")
 
 
 def test_the_redesign_views_are_written_for_every_variant(tmp_path):
@@ -228,11 +228,14 @@ def test_drift_rows_sit_just_past_a_settled_part():
 
 
 def test_offset_budget_by_hand_at_ss_cold():
-    # sigma_rel = sqrt(1.82^2 + 1.18^2 + 0.28^2) % = 2.19 %; Vq 71.9 mV: sigma 1.575 mV;
-    # y(-18 dBm) 31.74 mV: ratio 0.0496; faulted 0.1 * 71.9 + 3 * 1.575 = 11.91 mV
+    # mirrors: two diode units of 2.93 um by 2 um (11.72 um^2) against four output units;
+    # 3.1 / V * 6.4 mV um * sqrt(2 / 11.72 + 2 / 23.44) = 1.00 %. sigma_rel = sqrt(1.82^2
+    # + 1.00^2 + 0.28^2) % = 2.10 %; Vq 68.7 mV: sigma 1.441 mV; y(-18 dBm) 29.62 mV:
+    # ratio 0.0487; faulted 0.1 * 68.7 + 3 * 1.441 = 11.19 mV
+    assert sizing.held_drain_sigma_parts(SIZED, -40)["mirrors"] == pytest.approx(0.0100, abs=1e-4)
     budget = next(b for b in sizing.held_drain_budget(SIZED) if (b.process, b.temp) == ("ss", -40))
-    assert budget.sigma_rel == pytest.approx(0.0219, abs=2e-4)
-    assert budget.sigma_v == pytest.approx(1.575e-3, rel=0.01)
-    assert budget.ratio == pytest.approx(0.0496, rel=0.01)
-    assert budget.rise == pytest.approx(31.74 / 71.9, rel=1e-3)
-    assert budget.faulted_v == pytest.approx(11.91e-3, rel=0.01)
+    assert budget.sigma_rel == pytest.approx(0.0210, abs=2e-4)
+    assert budget.sigma_v == pytest.approx(1.441e-3, rel=0.01)
+    assert budget.ratio == pytest.approx(0.0487, rel=0.01)
+    assert budget.rise == pytest.approx(29.62 / 68.7, rel=1e-3)
+    assert budget.faulted_v == pytest.approx(11.19e-3, rel=0.01)

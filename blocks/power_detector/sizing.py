@@ -300,9 +300,9 @@ OFFSET_CONDITIONS = [(process, temp) for process in ("tt", "ss", "ff") for temp 
 class HeldDrainTargets:
     """What the low-Vq design starts from; every size below follows from these."""
     drain_v: float = 0.145              # the replica's mirror node at 1.8 V, the servo's target
-    i_q_a: float = 25.6e-6              # MN1's quiescent current at tt, 27 C, set by MP2 at that drain
+    i_q_a: float = 42.67e-6             # MN1's quiescent current at tt, 27 C, set by MP2 at that drain
     vq_v: float = 0.073                 # quiescent output at tt, 27 C
-    mirror_ratio: int = 4
+    mirror_ratio: int = 2
     diode_units: int = 2
     gm_id_diode: float = 3.1            # 1/V, MP2 at Iq: about 0.65 V of overdrive
     l_diode_um: float = 2.0             # long units: the mirrors' share of the mismatch
@@ -504,15 +504,15 @@ HELD_DRAIN = size_held_drain()
 # The design's quiescent output at each condition: the operating points of the sweep decks
 # on the schematic (make redesign-nominal, signoff 1.6c, 2026-12-21). The servo holds the
 # replica's drain, so Vq follows the pfet's law and has no closed form here.
-HELD_DRAIN_VQ_V = {("tt", -40): 0.0671, ("tt", 27): 0.0731, ("tt", 125): 0.0828,
-                   ("ss", -40): 0.0719, ("ss", 27): 0.0787, ("ss", 125): 0.0896,
-                   ("ff", -40): 0.0612, ("ff", 27): 0.0663, ("ff", 125): 0.0747}
+HELD_DRAIN_VQ_V = {("tt", -40): 0.0636, ("tt", 27): 0.0694, ("tt", 125): 0.0778,
+                   ("ss", -40): 0.0687, ("ss", 27): 0.0754, ("ss", 125): 0.0851,
+                   ("ff", -40): 0.0575, ("ff", 27): 0.0623, ("ff", 125): 0.0695}
 # y at -18 dBm, the fixed window's lower end, at the six offset conditions, mV (the same run)
-HELD_DRAIN_Y18_MV = {("tt", -40): 28.47, ("tt", 125): 14.68, ("ss", -40): 31.74,
-                     ("ss", 125): 16.63, ("ff", -40): 24.83, ("ff", 125): 12.56}
+HELD_DRAIN_Y18_MV = {("tt", -40): 26.28, ("tt", 125): 13.36, ("ss", -40): 29.62,
+                     ("ss", 125): 15.29, ("ff", -40): 22.67, ("ff", 125): 11.33}
 # Least and greatest mean supply current of the 40 offset samples over the six offset
 # conditions, uA (ss, -40 C and ff, 125 C; the same run)
-HELD_DRAIN_SUPPLY_UA = (255.0, 372.0)
+HELD_DRAIN_SUPPLY_UA = (245.0, 350.0)
 
 
 @dataclass(frozen=True)
@@ -555,15 +555,31 @@ def held_drain_supply_bounds() -> tuple[float, float]:
 
 def held_drain_variants() -> dict[str, HeldDrainTargets]:
     """The design and the trials of its window: the drain target moved by 10 and 20 mV
-    each way, and by the bias path's 3 sigma each way. mirror_ratio_2 is a trial of more
-    mirror current at a smaller M and a larger Rout, for the same Vq and supply current."""
+    each way, and by the bias path's 3 sigma each way; and the trials."""
     t = HeldDrainTargets()
     three_sigma = 3 * held_drain_bias_sigma_v(HELD_DRAIN)
     shifts = {"drain_m20": -0.020, "drain_m10": -0.010, "drain_p10": 0.010, "drain_p20": 0.020,
               "bias_low": -three_sigma, "bias_high": three_sigma}
-    more_current = t.i_q_a * (1 + t.mirror_ratio) / 3
     return {"design": t, **{name: replace(t, drain_v=t.drain_v + shift) for name, shift in shifts.items()},
-            "mirror_ratio_2": replace(t, mirror_ratio=2, i_q_a=more_current)}
+            **held_drain_trials()}
+
+
+# The first sizing: a 1:4 mirror at 25.6 uA, as the studies had it
+FIRST_SIZING = HeldDrainTargets(i_q_a=25.6e-6, mirror_ratio=4)
+
+
+def held_drain_trials() -> dict[str, HeldDrainTargets]:
+    """Trials of more offset margin on the first sizing (doc/power_detector.rst, "Redesign
+    for the offset"): the first sizing itself; twice the mirror units' area at the same W/L
+    with the drain target 10 mV lower, which the larger units' slower compression asks for;
+    and 1.5 times MN1's area with Cc 1.5 times larger, so the gate keeps its share of the
+    RF. The design took the third trial, more mirror current at a smaller M and a larger
+    Rout for the same Vq and supply current: M = 2 at 5/3 of the first Iq."""
+    t = FIRST_SIZING
+    return {"first_sizing": t,
+            "mirrors_x2": replace(t, l_diode_um=t.l_diode_um * math.sqrt(2), drain_v=t.drain_v - 0.010),
+            "rectifier_x1p5": replace(t, sigma_rectifier=t.sigma_rectifier / math.sqrt(1.5),
+                                      coupling_ohm=t.coupling_ohm / 1.5)}
 
 
 # Matched groups of the SPICE view whose mismatch the offset split runs alone

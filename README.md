@@ -33,7 +33,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 | `src/tekmatchcell/` | the library: units, cell descriptions, SKY130 rules, drawing steps, primitives, views |
 | `blocks/` | sizing code of the primitives and of the power detector, and the build entry (`blocks/build_views.py`) that writes every cell's views |
 | `benches/` | ngspice decks, one per `[[bench]]` of a configuration |
-| `signoff/` | configurations (`primitives.toml`, `detector.toml`), the locked limits, `pending` and `met`; `signoff/crossings/` holds the supply crossings (`make crossings-primitives`) and `signoff/reference/` the detector's reference sweep (`make reference-detector`), which CI does not run |
+| `signoff/` | configurations (`primitives.toml`, `detector.toml`), the locked limits, `pending` and `met`; `signoff/crossings/` holds the supply crossings (`make crossings-primitives`), `signoff/reference/` the detector's reference sweep (`make reference-detector`) and `signoff/redesign/` the low-Vq redesign on the schematic (`make redesign-detector`), which CI does not run |
 | `views/` | committed LEF and SPICE of the signed-off cells, checked equal to the built ones |
 | `tests/` | pytest; `tests/cases` written here, `tests/fixtures` taken from elsewhere |
 | `doc/primitives.rst` | the user guide of the primitives: descriptions, sizing, views, specification, results, crossings, the layout rule check |
