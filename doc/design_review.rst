@@ -27,8 +27,15 @@ the way to it, and C17P10 is C15's core with a servo that holds the replica's MN
 first brought. It read that change, ran C15 at a few more points and gave U1 to U5. It
 also found the replica fault caught at every condition, with 7.3 to 11.7 mV of shift, and
 240 more offset samples on the schematic cheap at about 1 s each. The fixes are being made
-in the redesign of the detector on the schematic, so no run covers them yet, and the last
-column names the runs that will.
+in the redesign of the detector on the schematic (doc/power_detector.rst, "Redesign for
+the offset"), and the last column names the runs of it that cover them.
+
+A review of that redesign, by one reviewer with no part in it, gave A6 to A9. It ran its
+own decks on the redesign's first sizing (the 1:4 mirror of doc/power_detector.rst,
+"Trials") for headroom at 1.62 V, start-up from both supply ramps at every corner,
+release from forced states, the loop's gain and phase margin, leakage at 125 C and RF
+leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin is 71.8 to
+79.3 degrees and every run started. Its four findings below are the cases it could show.
 
 .. list-table::
    :header-rows: 1
@@ -302,8 +309,10 @@ column names the runs that will.
      - The budget is written as sigma(y0) / y(-18 dBm) = sigma_rel / (delta I / Iq at
        -18 dBm). The window rows need that ratio near 0.08, not 0.01, so the detector is
        redesigned at Vq near 0.1 V.
-     - Not built. The low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
-       offset") will cover it. Open row ``detector:spec:offset``.
+     - On the schematic: the low-Vq redesign reads 3.66 mV at ss, -40 C with a ratio of
+       0.040 (0.049 from the groups' parts), and meets the other four rows at the nine
+       conditions (``make redesign-nominal``, doc/power_detector.rst, "Redesign for the
+       offset"). The drawn detector still misses. Open row ``detector:spec:offset``.
    * - T2
      - The schematic view counts too little mismatch, since the kit draws one mismatch per
        instance whatever its m. At tt, 27 C, MP3 written with m=8 counts as one device of
@@ -312,9 +321,11 @@ column names the runs that will.
      - high
      - Every SPICE view writes matched units as separate instances or as fingers. The
        schematic and extracted sigma are recorded side by side.
-     - Not built. The low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
-       offset") will cover it, with the schematic and extracted sigma side by side. Open row
-       ``detector:spec:offset``.
+     - Every SPICE view writes units in parallel as one instance with ``m`` and ``mult``
+       equal, so the kit draws the mismatch of their mean. On the drawn detector at tt,
+       27 C the sigma is 63.9 mV with ``m`` alone, 42.3 mV with ``mult`` and 40.3 mV after
+       extraction (doc/power_detector.rst, "The design" under "Redesign for the offset").
+       ``tests/test_redesign.py`` and ``tests/test_mirrorpair.py`` check the lines.
    * - T3
      - The low-Vq core compresses at MN1's drain, at VDD - Vsg(MP2), which follows the
        supply. At 1.62 V the slope is 0.008 mV/dB at ``slow_cold_low`` and the range 4.2 dB
@@ -323,9 +334,10 @@ column names the runs that will.
      - high
      - The compression is set against vss (doc/power_detector.rst, "Redesign for the
        offset"). The four crossings and 1.98 V run on the schematic before layout.
-     - Not built. The low-Vq redesign's runs at the four crossings and at 1.98 V on the
-       schematic (doc/power_detector.rst, "Redesign for the offset") will cover it. Open row
-       ``unbuilt:run:crossings_power_detector``.
+     - ``make redesign-crossings`` on the schematic (doc/power_detector.rst, "Crossings of
+       the redesign"): the held drain keeps the output at both 1.62 V crossings, and the
+       design meets every binding row at the four crossings. Power misses at 1.98 V (row
+       A6). Open row ``unbuilt:run:crossings_power_detector``.
    * - T4
      - The detector's floorplan places its cells at typed coordinates, so a resized design
        cannot be drawn. A retune trial at Vq 0.59 VDD stopped the build, where a vss drop
@@ -351,9 +363,10 @@ column names the runs that will.
      - medium
      - The schematic keeps the offset within 4.5 mV. The figures and the reasons in
        ``signoff/pending`` are made again on the final commit.
-     - Not built. The low-Vq redesign's offset runs on the schematic (doc/power_detector.rst,
-       "Redesign for the offset") will cover it, against 4.5 mV. Open row
-       ``detector:spec:offset``.
+     - On the schematic the redesign reads 3.66 mV at ss, -40 C over its 40 seeds, and
+       4.48 mV from the root sum of its groups' parts, which a reshuffled draw can reach;
+       both are within 4.5 mV (``make redesign-split``, doc/power_detector.rst, "The budget
+       in its ratio form"). Open row ``detector:spec:offset`` until the redesign is drawn.
    * - T7
      - The servo pair and the pfet pair primitive use pfet_01v8_lvt, which is not one of the
        statement of work's four devices, and its mismatch is about twice the standard
@@ -362,9 +375,10 @@ column names the runs that will.
      - medium
      - Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 are used. The servo pair
        and the pfet pair primitive return to pfet_01v8, which undoes the servo pair of A3.
-     - Not built. The pfet pair primitive's rows on pfet_01v8 (doc/primitives.rst,
-       "Results") and the low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
-       offset") will cover it.
+     - ``pdiffpair`` is drawn on pfet_01v8 and reads -5.39 to +5.86 mV at 3 sigma in its
+       stretch row (doc/primitives.rst, "Results"). The redesign's servo pair is pfet_01v8,
+       and ``tests/test_redesign.py`` checks that its netlist uses the four devices only. The
+       drawn detector keeps its low-threshold pair until the redesign is drawn.
    * - T8
      - A target on current, or on Vref, is the wrong bias quantity for the low-Vq core,
        whose window is set at MN1's drain. With a current target, C15's window is -3.5 to
@@ -375,8 +389,10 @@ column names the runs that will.
      - The servo holds the drain of the replica's MN1 at a share of VDD. In C17P10 this gave
        a drain sigma of about 5 mV and a window of about 25 mV either side, and met all five
        binding rows and both 1.62 V crossings on the schematic.
-     - Not built. The low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the
-       offset") will cover it. Open rows ``detector:spec:offset`` and
+     - The redesign holds the replica's drain at 0.145 V. Its window is about -23 to +14 mV
+       of the drain target, against 6.6 mV for the bias path's 3 sigma, and it meets the
+       five rows at the nine conditions on the schematic (``make redesign-window`` and
+       ``make redesign-nominal``). Open rows ``detector:spec:offset`` and
        ``unbuilt:run:crossings_power_detector``.
    * - U1
      - The ratio budget was stated at tt, 27 C, where it hides most of the offset margin.
@@ -388,9 +404,11 @@ column names the runs that will.
      - The budget is written at each of the six offset conditions, worst at ss, -40 C, with
        the margin, and the sizing code prints it there. The reference's current counts in
        the power.
-     - Not built. The sizing code's budget at the six offset conditions and the low-Vq
-       redesign's runs (doc/power_detector.rst, "Redesign for the offset") will cover it.
-       Open row ``detector:spec:offset``.
+     - ``python -m blocks.power_detector.sizing`` prints the budget at the six conditions,
+       and doc/power_detector.rst, "The budget in its ratio form", gives it from runs for
+       both designs; the redesign's worst is at ss, -40 C. Its power, 0.827 mW at worst,
+       counts the reference and the divider. Open row ``detector:spec:offset`` until the
+       redesign is drawn.
    * - U2
      - The window rows are steep in Iq, and the target reference was given no tolerance.
        C15 at ff, 125 C gives a log error of 0.13 dB with Iq 5 % high, 0.79 dB with 10 %,
@@ -402,9 +420,13 @@ column names the runs that will.
        cold corners, and written in the sizing code. The reference's error plus the bias
        path's 3 sigma stays inside it. The sweep runs at the two offset samples of most
        extreme Vref at ss and ff, 125 C.
-     - Not built. The sizing code's tolerance of Iq and the low-Vq redesign's sweeps at the
-       two extreme samples (doc/power_detector.rst, "Redesign for the offset") will cover
-       it. Open rows ``detector:spec:log_error`` and ``detector:spec:mdp``.
+     - With the drain held, the window is measured in the drain target (-20 to +20 mV at
+       five conditions) and the sweep runs with the bias path's 3 sigma, 6.6 mV, each way at
+       ss and ff, 125 C, all met (``make redesign-window``, doc/power_detector.rst, "Window
+       of the bias"). The sweep at the two samples of most extreme Vref was not run: the
+       samples' spread of Vref is the core's mismatch, which the offset row holds, and the
+       bias path's share is the 3 sigma shift above. Open rows ``detector:spec:log_error``
+       and ``detector:spec:mdp`` until the redesign is drawn.
    * - U3
      - The offset rows pass a bias that is still starting. C12 at ss, -40 C met the offset
        at 5.35 mV while it drifted by up to 1,647 uV in the last 0.5 us, with Vref 0.0668 to
@@ -414,9 +436,11 @@ column names the runs that will.
      - Own rows hold the drift of every sample on the offset and startup benches to at most
        about 60 uV, and Vref to bounds around each condition's nominal. The bench lengths
        come from a start-up time that the sizing code reports.
-     - Not built. The low-Vq redesign's offset and startup runs (doc/power_detector.rst,
-       "Redesign for the offset") will cover it, with own rows on drift and Vref. Open row
-       ``detector:spec:offset``.
+     - Own rows ``offset_drift`` and ``startup_drift`` (at most 60 uV) in
+       ``signoff/detector.toml`` and ``signoff/redesign/detector.toml``, and per-condition
+       Vref rows in the latter; the redesign's samples drift at most 0.006 uV (``make
+       redesign-nominal``). The benches' lengths come from ``benches/detector_design.sp``
+       and its redesign copy, 3 us against the sizing code's start-up of 0.98 us.
    * - U4
      - Nothing ramps VDD at 1.62 V, so a bias that stays dead there passes every run planned
        for the detector. C14 met all nine sweeps, but its offset bench, started from a ramp,
@@ -425,9 +449,10 @@ column names the runs that will.
      - high
      - The startup bench and the 40 offset samples run at the four crossings and at 1.98 V,
        with bounds from the sizing code.
-     - Not built. The low-Vq redesign's startup and offset runs at the four crossings and at
-       1.98 V (doc/power_detector.rst, "Redesign for the offset") will cover it. Open row
-       ``unbuilt:run:crossings_power_detector``.
+     - ``make redesign-crossings`` runs the startup bench and 40 offset samples at the four
+       crossings and at 1.98 V; every run starts and settles (doc/power_detector.rst,
+       "Crossings of the redesign"). Open row ``unbuilt:run:crossings_power_detector`` for
+       the sweep's misses.
    * - U5
      - Neither of the named routes to a compression against vss fits the resized core as it
        stands. At ss, -40 C and 24 uA, C15's MP2 needs a Vsg of 1.684 V, more than 1.62 V,
@@ -439,6 +464,58 @@ column names the runs that will.
      - The mirror is first sized for headroom at 1.62 V, ss, -40 C, and the offset split is
        then made again. The mirror node's C/gm counts in tau_max. Only the four devices are
        used, so the servo pair and the pfet pair primitive return to pfet_01v8 as in T7.
-     - Not built. The sizing code's headroom and tau_max at 1.62 V, ss, -40 C and the
-       low-Vq redesign's runs (doc/power_detector.rst, "Redesign for the offset") will
-       cover it.
+     - With the drain held, the servo sets Iq to what MP2 passes at the held drain, so no
+       headroom is lost at 1.62 V: the review of the redesign's first sizing found every
+       servo device and MN1 in saturation at all fifteen conditions (the least margin
+       129 mV, MPtail at ss, -40 C, 1.62 V). The mirror node's C over gm is in tau_max (3.79 ns). Only the four
+       devices are used.
+   * - A6
+     - The power row fails at 1.98 V. The servo holds the replica's drain at 8.06 % of VDD,
+       so MP2's Vsg is 0.919 VDD and Iq follows the supply: at ss, -40 C it is 11.0, 21.9
+       and 36.3 uA at 1.62, 1.8 and 1.98 V. The first sizing's sweep draws 1.273 mW at
+       ``fast_hot_high`` and 1.140 mW at ``slow_cold_high``; with no RF at ff, 125 C and
+       1.98 V the supply is already 1.002 mW. Moving the drain target by 20 mV either way
+       does not help (1.256 and 1.290 mW).
+     - high
+     - Not mended. The 1:2 mirror (doc/power_detector.rst, "Trials") lowers the power, but
+       not under 1 mW at 1.98 V. A mend needs an Iq that does not follow VDD while the drain
+       stays near 0.145 V, which MP2 alone can't give: its Vsg takes up every change of VDD.
+     - Listed miss: ``unbuilt:run:crossings_power_detector``. The design draws 1.101 mW at
+       ``slow_cold_high`` and 1.188 mW at ``fast_hot_high`` (``make redesign-crossings``,
+       doc/power_detector.rst, "Crossings of the redesign").
+   * - A7
+     - ``fast_hot_low`` misses log error and mdp. The first sizing's Vq falls to 49.4 mV and
+       y(-18 dBm) to 9.09 mV, so the y - 6 mV curve decides, with a log error of 1.080 dB
+       at -18 dBm where its line stands at 2.73 mV, and an mdp of -17.61 dBm. At 1.8 V the
+       same corner gives 0.222 dB. A drain target 20 mV higher meets the crossing (0.345 dB,
+       -19.26 dBm) but misses at ff, 27 C and 1.8 V (section "Window of the bias").
+     - high
+     - The cause is that of A6, a Vq that follows the supply. The 1:2 mirror's larger
+       current gives more signal at 1.62 V.
+     - ``make redesign-crossings``: the design meets ``fast_hot_low`` with 0.706 dB and
+       -18.07 dBm, a thin margin on mdp.
+   * - A8
+     - The offset scales with Vq, so it grows at 1.98 V. At ``slow_cold_high`` the first
+       sizing reads 6.0017 mV at mean plus 3 sigma (sigma 1.960 mV, Vq 118.9 mV against
+       71.9 mV at 1.8 V).
+     - medium
+     - The 1:2 mirror lowers the offset at every supply.
+     - ``make redesign-crossings``: the design reads 5.54 mV at ``slow_cold_high``
+       (doc/power_detector.rst, "Crossings of the redesign"), met with little margin.
+   * - A9
+     - The redesign's configuration as first written had no Vref or supply rows, so a dead
+       bias read as a perfect offset. With the divider's lower leg or the reference
+       resistor taken out, the offset bench at tt, -40 C and ss, 125 C reads within
+       0.01 mV at mean plus and minus 3 sigma, with a drift of at most 1.6 uV, Vref of
+       0.0006 to 0.021 mV and a supply of 4.8 to 8.5 uA; the offset and drift rows pass.
+     - high
+     - Own rows hold Vref of every offset sample and start-up run within 10 % of its
+       condition's Vq, and the supply current within 0.8 times the least and 1.2 times the
+       greatest mean of the design (``signoff/redesign/detector.toml``, bounds printed by the
+       sizing code). The planted fault ``tail_dead`` ties the reference resistor to vdd.
+     - The design's runs meet every bias row (``make redesign-nominal``); with ``tail_dead``
+       the start-up bench at tt, 27 C reads Vref 3.7 uV against at least 62.5 mV.
+       ``tests/test_redesign.py`` ties the rows to the sizing code. signoff can judge the
+       fault's catch only once the design is drawn (doc/power_detector.rst, "Results of the
+       redesign on the schematic").
+

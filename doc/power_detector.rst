@@ -11,7 +11,9 @@ moved to 2.4 GHz and to SKY130, with a bias servo whose target rises with temper
 The block is laid out whole (section "Layout"), and its rows are judged on the netlist
 that Magic extracts from that layout. The figures of the design study and of the section
 "Results" were taken on the schematic netlist before the layout existed; each table names
-its netlist.
+its netlist. That drawn design misses its offset row by a factor of 25. Section "Redesign
+for the offset" gives a low-Vq design, with a servo that holds the replica's mirror node,
+that meets every binding row on the schematic; it is drawn next.
 
 The circuit
 -----------
@@ -1346,14 +1348,816 @@ but by more. That miss was not analysed. It is listed in
 ``signoff/pending`` under ``unbuilt:run:crossings_power_detector``, narrowed to this
 crossing. One sweep point was unsettled at ``slow_cold_low`` and at ``slow_mos_fast_rc``.
 
+Redesign for the offset
+-----------------------
+
+The drawn detector misses its offset row by a factor of 25 (section "Results after
+extraction"). This section gives the budget that shows why, a design that meets every
+binding row with margin on the schematic, and the runs behind it. That design is not drawn
+yet. The drawn detector stays the design that CI judges until it is.
+
+Every figure here comes from the schematic with signoff 1.6c and ngspice 45 on 2026-12-21,
+by the parts of ``make redesign-detector``, run on 8 cores. The table names the command
+behind each group of figures.
+
+.. list-table:: Commands of the redesign's runs
+   :header-rows: 1
+
+   * - figures
+     - command
+   * - nine conditions, 240 offset samples, start-up, step, servo, loaded
+     - ``make redesign-nominal``
+   * - window of the drain target
+     - ``make redesign-window``
+   * - trials on the first sizing
+     - ``make redesign-trials``
+   * - offset split by matched group, the drawn detector's schematic
+     - ``make redesign-split``
+   * - crossings and 1.98 V
+     - ``make redesign-crossings``
+
+Each target writes the netlists first (``make views-redesign``, from
+``blocks/power_detector/sizing.py``) and then calls ``signoff sim`` on
+``signoff/redesign/detector.toml``, ``signoff/redesign/drawn.toml``,
+``signoff/redesign/trials.toml`` or ``signoff/redesign/crossings.toml``. ``-D variant=NAME`` picks a netlist of
+``build/redesign/``. CI runs none of them. The first ``make redesign-split`` stopped on a
+wrong pattern in its own report line before its last two runs, the drawn detector's offset
+and sweep; those two ran by hand with the target's commands. The second ``make
+redesign-split``, on the final sizing, ran all eight and gave the drawn detector the same
+figures.
+
+The budget in its ratio form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset of y with no RF is Vq times sigma_rel, the relative mismatch of the two paths'
+currents. The window rows need a signal y(-18 dBm) at the window's lower end that is a few
+times the 6 mV allowance, not a hundred times it. Dividing the two gives the budget in a
+form that no longer depends on Vq:
+
+.. code-block:: text
+
+   sigma(y0) / y(-18 dBm) = sigma_rel / (dI/Iq at -18 dBm)
+
+where dI/Iq at -18 dBm is y(-18 dBm) / Vq, the rectified current's rise there. The curve
+y = Y ln(1 + P / Pk) with its knee Pk at -24 dBm and y(-18 dBm) = 21 mV gives 0.55 dB of
+log error, 23.6 dB of range and an mdp of -19.3 dBm through the project's measuring code
+(``tekmatchcell.measure.detector.sweep_figures`` on the 36 points, every point settled).
+With y(-18 dBm) = 14 mV it gives 0.70 dB and -18.5 dBm. So 3 sigma may be a fair share of
+y(-18 dBm), and the ratio may be near 0.08 at the worst offset condition. The
+drawn design sits at 0.2 to 0.3. Its Vq near 1 V was chosen so that MP3 leaving saturation
+compresses the curve, and its matched areas are small (MN1 7.2 um^2, mirror units
+0.22 um^2, Rout 19 um^2 a side).
+
+
+The tables give the budget at the six offset conditions for both designs, from ``make
+redesign-split``. Each group's part is the sigma of the offset over the same 40 fixed-seed
+samples with only that group's mismatch on (``mult=1e6`` on every other device, which
+the kit uses only in its mismatch terms), as a share of Vq. Sample by sample, the three
+parts add up to the full run's offset within 0.004 to 0.007 mV (sigma of the remainder),
+so the servo, its target and Rb add nothing. The column "40 samples" is the full run's
+sigma over Vq, and "groups together" the root sum of the three parts. In both designs the
+full run reads a fifth below the root sum at every condition: over these 40 seeds the
+groups' draws happen to partly cancel. A netlist that draws them in another order, as a
+new layout will, can lose that. The ratio of the groups is the figure to budget with.
+
+.. list-table:: The drawn detector's budget on the schematic
+   :header-rows: 1
+
+   * - condition
+     - Vq
+     - y(-18 dBm)
+     - dI/Iq
+     - MN1 alone
+     - mirrors alone
+     - Rout alone
+     - groups together
+     - 40 samples
+     - sigma(y0)
+     - ratio
+     - ratio of the groups
+   * - tt, -40 C
+     - 0.908 V
+     - 293.0 mV
+     - 0.323
+     - 4.61 %
+     - 4.34 %
+     - 1.26 %
+     - 6.45 %
+     - 5.22 %
+     - 47.4 mV
+     - 0.162
+     - 0.200
+   * - tt, 125 C
+     - 1.183 V
+     - 75.8 mV
+     - 0.064
+     - 1.53 %
+     - 1.49 %
+     - 0.77 %
+     - 2.27 %
+     - 1.88 %
+     - 22.2 mV
+     - 0.293
+     - 0.354
+   * - ss, -40 C
+     - 0.899 V
+     - 316.8 mV
+     - 0.352
+     - 4.72 %
+     - 4.54 %
+     - 1.26 %
+     - 6.67 %
+     - 5.40 %
+     - 48.6 mV
+     - 0.153
+     - 0.189
+   * - ss, 125 C
+     - 1.175 V
+     - 87.9 mV
+     - 0.075
+     - 1.69 %
+     - 1.66 %
+     - 0.81 %
+     - 2.50 %
+     - 2.06 %
+     - 24.2 mV
+     - 0.276
+     - 0.335
+   * - ff, -40 C
+     - 0.915 V
+     - 252.8 mV
+     - 0.276
+     - 4.43 %
+     - 4.05 %
+     - 1.25 %
+     - 6.13 %
+     - 4.97 %
+     - 45.4 mV
+     - 0.180
+     - 0.222
+   * - ff, 125 C
+     - 1.189 V
+     - 55.0 mV
+     - 0.046
+     - 1.31 %
+     - 1.24 %
+     - 0.73 %
+     - 1.95 %
+     - 1.62 %
+     - 19.2 mV
+     - 0.350
+     - 0.420
+
+.. list-table:: The redesign's budget on the schematic
+   :header-rows: 1
+
+   * - condition
+     - Vq
+     - y(-18 dBm)
+     - dI/Iq
+     - MN1 alone
+     - mirrors alone
+     - Rout alone
+     - groups together
+     - 40 samples
+     - sigma(y0)
+     - ratio
+     - ratio of the groups
+   * - tt, -40 C
+     - 63.6 mV
+     - 26.3 mV
+     - 0.413
+     - 1.73 %
+     - 1.14 %
+     - 0.33 %
+     - 2.10 %
+     - 1.71 %
+     - 1.08 mV
+     - 0.041
+     - 0.051
+   * - tt, 125 C
+     - 77.8 mV
+     - 13.4 mV
+     - 0.172
+     - 1.00 %
+     - 0.74 %
+     - 0.33 %
+     - 1.29 %
+     - 1.04 %
+     - 0.81 mV
+     - 0.060
+     - 0.075
+   * - ss, -40 C
+     - 68.7 mV
+     - 29.6 mV
+     - 0.431
+     - 1.75 %
+     - 1.17 %
+     - 0.33 %
+     - 2.13 %
+     - 1.73 %
+     - 1.19 mV
+     - 0.040
+     - 0.049
+   * - ss, 125 C
+     - 85.1 mV
+     - 15.3 mV
+     - 0.180
+     - 1.01 %
+     - 0.76 %
+     - 0.33 %
+     - 1.31 %
+     - 1.05 %
+     - 0.90 mV
+     - 0.059
+     - 0.073
+   * - ff, -40 C
+     - 57.5 mV
+     - 22.7 mV
+     - 0.394
+     - 1.71 %
+     - 1.11 %
+     - 0.33 %
+     - 2.06 %
+     - 1.68 %
+     - 0.97 mV
+     - 0.043
+     - 0.052
+   * - ff, 125 C
+     - 69.5 mV
+     - 11.3 mV
+     - 0.163
+     - 0.99 %
+     - 0.73 %
+     - 0.33 %
+     - 1.27 %
+     - 1.02 %
+     - 0.71 mV
+     - 0.063
+     - 0.078
+
+The area law of the sizing code gives 1.82 % for MN1 when cold, 1.00 % for the mirrors
+and 0.28 % for Rout, against 1.71 to 1.75 %, 1.11 to 1.17 % and 0.33 % in the runs. Hot,
+it gives 1.46 % for MN1 against 0.99 to 1.01 %, since MN1 is not as deep in weak inversion
+as 1 / (n kT/q) assumes. The worst ratio of the groups is 0.078, at ff, 125 C, where
+y(-18 dBm) is smallest, and the largest mean plus 3 sigma of the groups is 4.48 mV, at ss,
+-40 C, inside the 4.5 mV kept before layout. The drawn detector's ratio of 0.19 to 0.42
+would need its sigma cut by a factor of 4 to 5 to reach the ratios of the redesign.
+
+The design
+~~~~~~~~~~
+
+The redesign keeps the topology of section "The circuit" and changes four things.
+
+- Vq falls to 0.06 to 0.09 V, and the matched areas grow: MN1 and MN1' 240 um by 0.3 um
+  in 40 fingers (72 um^2 each), mirror units of 2.93 um by 2 um (5.9 um^2, two for MP2 and
+  four for MP3), Rout and Rout' 855 ohm in two pieces of 35.77 um by 7.515 um (538 um^2 a
+  side). Cf is 3.4 pF, Cc 2.0 pF and Rb 1.07 kohm.
+- The mirror ratio M is 2, with 42.7 uA of quiescent current in MN1 at tt, 27 C. For the
+  same Vq and the same supply current as a 1:4 mirror at 25.6 uA, the larger current and
+  the wider mirror units lower the offset (section "Trials").
+- The curve is compressed on the mirror node instead of by MP3. As the rectified current
+  rises, MP2's Vsg grows and pulls MN1's drain toward vss until MN1 leaves saturation.
+  That needs the drain at about 0.13 to 0.16 V at every condition.
+- The servo holds the replica's mirror node ``refmirror`` at vtarget, 0.145 V at 1.8 V,
+  a share of VDD from two res_xhigh_po resistors (306.5 kohm from vdd, 26.85 kohm to vss,
+  5.4 uA). The pair's inputs take the opposite order from the drawn design's, since a high
+  drain must raise vbias. Iq then follows the pfet's own law at a fixed drain. A target
+  current would set the drain only through MP2's Vsg, at 3 to 4 mV of drain for each
+  percent of Iq, and the bias path's mismatch would spread it by 11 to 14 mV.
+
+The servo uses the standard pfet_01v8 for its pair (20 um by 1 um a side), with a 40 uA
+tail from a 1:4 pfet mirror whose 10 uA reference branch is an 80 kohm res_xhigh_po to
+vss, and a 30 pF bypass on vbias. The 40 uA tail charges the bypass within the benches'
+start-up time, and the 30 pF keeps the sweep's RF steps off vbias. The 1:4 reference saves
+30 uA against a 1:1 mirror. Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 are
+used, and the netlist has no ideal element.
+
+``blocks/power_detector/sizing.py`` sizes it from ``HeldDrainTargets`` (the drain target,
+Iq and Vq at tt, 27 C, the mirror's ratio, gm/Id and unit length, each matched group's share
+of sigma_rel, the filter, coupling and bypass capacitance and the divider's current) with
+``size_held_drain``. Rout and each resistor piece come from the kit's head and body terms
+of res_xhigh_po. ``python -m blocks.power_detector.sizing`` prints the sizes, tau_max, the
+start-up time and the budget at the six offset conditions. The slowest time constant at ss
+with high R and C is the mirror node's, its gate and drain capacitance over MP2's gm,
+3.79 ns, so each sweep point lasts 112 RF cycles (``benches/redesign/detector_schedule.sp``).
+Rb (Cc + Cg) is held at 0.95 of Rout Cf. The start-up takes about 1 us after the supply
+ramp by the sizing code's estimate (the tail slewing Cbyp, then twenty loop time
+constants), and the offset bench reads its figures 3 us after a 100 ns ramp.
+
+The SPICE view writes each group of parallel units as one instance with ``m`` and ``mult``
+equal. The kit draws one mismatch for each instance and scales it by 1 / sqrt(w l mult),
+so ``mult`` gives the instance the mismatch of the mean of its units, as the extracted
+netlist's separate units have it. With ``m`` alone the kit counts MP3's eight units as one.
+On the drawn detector at tt, 27 C (40 samples, ``signoff sim signoff/detector.toml offset
+--corner tt --at temp=27 --samples 40``) the sigma of the offset is:
+
+.. list-table:: Offset sigma of the drawn detector at tt, 27 C
+   :header-rows: 1
+
+   * - netlist
+     - sigma
+   * - schematic, units as ``m`` alone (the view before this change)
+     - 63.9 mV
+   * - schematic, units as ``m`` and ``mult``
+     - 42.3 mV
+   * - extracted from the layout
+     - 40.3 mV
+
+Window of the bias
+~~~~~~~~~~~~~~~~~~
+
+The servo holds the replica's drain, so the bias is judged in the quantity it holds. Each
+run below moves the drain target by a fixed step at the conditions where the curve is most
+sensitive, hot and fast, with everything else the design's (``make redesign-window``,
+netlists ``drain_m20`` to ``drain_p20`` of ``build/redesign/``). Each cell gives the log
+error, the range and the mdp.
+
+.. list-table:: Sweep rows with the drain target moved (0.145 V at 1.8 V for the design)
+   :header-rows: 1
+
+   * - drain target
+     - tt, 125 C
+     - ss, 125 C
+     - ff, -40 C
+     - ff, 27 C
+     - ff, 125 C
+   * - -20 mV
+     - 0.501 dB, 22.2 dB, -19.03 dBm
+     - 0.438 dB, 22.4 dB, -19.18 dBm
+     - 0.365 dB, 26.5 dB, -21.48 dBm
+     - 0.416 dB, 27.4 dB, -22.37 dBm
+     - 0.654 dB, 21.6 dB, -18.32 dBm
+   * - -10 mV
+     - 0.138 dB, 24.0 dB, -20.09 dBm
+     - 0.131 dB, 24.2 dB, -20.30 dBm
+     - 0.497 dB, 25.5 dB, -20.45 dBm
+     - 0.591 dB, 26.0 dB, -21.04 dBm
+     - 0.149 dB, 23.3 dB, -19.51 dBm
+   * - 0, the design
+     - 0.310 dB, 25.4 dB, -21.00 dBm
+     - 0.256 dB, 25.8 dB, -21.25 dBm
+     - 0.631 dB, 24.7 dB, -19.67 dBm
+     - 0.758 dB, 24.6 dB, -19.60 dBm
+     - 0.386 dB, 25.0 dB, -20.32 dBm
+   * - +10 mV
+     - 0.610 dB, 26.1 dB, -21.07 dBm
+     - 0.528 dB, 26.6 dB, -22.00 dBm
+     - 0.771 dB, 24.2 dB, -19.20 dBm
+     - 0.926 dB, 23.8 dB, -18.77 dBm
+     - 0.732 dB, 26.0 dB, -21.00 dBm
+   * - +20 mV
+     - 0.878 dB, 24.0 dB, -19.00 dBm
+     - 0.779 dB, 24.3 dB, -22.00 dBm
+     - 0.920 dB, 23.6 dB, -18.59 dBm
+     - 1.102 dB, 18.5 dB, -17.51 dBm, 1 unsettled
+     - 1.031 dB, 23.4 dB, -18.39 dBm
+
+Every shift from -20 to +10 mV meets every row at all five conditions. At +20 mV ff,
+27 C misses with 1.102 dB and -17.51 dBm (one point unsettled), and ff, 125 C with
+1.031 dB. Interpolating between +10 and +20 mV, ff, 27 C reaches 1 dB near +14 mV. At
+-20 mV the nearest row is mdp at ff, 125 C, -18.32 dBm, and extending the step from
+-10 mV it reaches -18 dBm near -23 mV. The window of the drain target is therefore about
+-23 to +14 mV around 0.145 V.
+
+The bias path moves the held drain by the servo pair's input offset and by the divider's
+ratio. The sizing code gives 2.21 mV for one sigma from their areas (the pair's
+6.4 mV um over 2 x 20 um^2, and 4.64 % um over the divider's pieces), so 3 sigma is
+6.6 mV, under half of the window's nearer edge. Both paths share it, so it moves Iq and not
+the offset. The sweep ran with the drain target moved by that 3 sigma each way at ss and
+ff, 125 C (netlists ``bias_low`` and ``bias_high``):
+
+.. list-table:: Sweep rows with the drain target moved by the bias path's 3 sigma
+   :header-rows: 1
+
+   * - drain target
+     - ss, 125 C
+     - ff, 125 C
+   * - -3 sigma
+     - 0.123 dB, 24.7 dB, -20.69 dBm
+     - 0.138 dB, 24.0 dB, -20.01 dBm
+   * - +3 sigma
+     - 0.440 dB, 26.3 dB, -22.00 dBm
+     - 0.622 dB, 26.0 dB, -21.00 dBm
+
+The divider makes the target a fixed share of VDD, 0.0806, so it moves by 14.5 mV for the
+0.18 V from 1.8 V to either end of the supply range, about the window's nearer edge, and
+Iq moves with the pfet's Vsg on top of it (section "Crossings of the redesign").
+
+Results of the redesign on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make redesign-nominal`` ran every bench of ``signoff/redesign/detector.toml`` at the
+nine conditions and the offset bench with its 40 samples at each of its six conditions.
+
+.. list-table:: Binding rows of the redesign on the schematic, against the margins kept before layout
+   :header-rows: 1
+
+   * - row
+     - worst
+     - where
+     - margin kept before layout
+     - limit
+   * - ``log_error``
+     - 0.758 dB
+     - ff, 27 C
+     - at most 0.8 dB
+     - at most 1.0 dB
+   * - ``dynamic_range``
+     - 24.60 dB
+     - ff, 27 C
+     - at least 20 dB
+     - at least 18 dB
+   * - ``mdp``
+     - -19.60 dBm
+     - ff, 27 C
+     - at most -19 dBm
+     - at most -18 dBm
+   * - ``offset``
+     - 3.66 mV
+     - ss, -40 C
+     - within 4.5 mV
+     - within 6 mV
+   * - ``power``
+     - 0.827 mW
+     - ff, 125 C
+     - at most 0.95 mW
+     - at most 1.0 mW
+
+.. list-table:: The redesign at the nine conditions
+   :header-rows: 1
+
+   * - condition
+     - log error
+     - range
+     - mdp
+     - power
+     - slope
+     - Vq
+     - y(-18 dBm)
+   * - tt, -40 C
+     - 0.567 dB
+     - 25.05 dB
+     - -20.05 dBm
+     - 0.722 mW
+     - 1.90 mV/dB
+     - 63.6 mV
+     - 26.3 mV
+   * - tt, 27 C
+     - 0.665 dB
+     - 25.05 dB
+     - -20.05 dBm
+     - 0.741 mW
+     - 1.89 mV/dB
+     - 69.4 mV
+     - 20.1 mV
+   * - tt, 125 C
+     - 0.310 dB
+     - 25.39 dB
+     - -21.00 dBm
+     - 0.782 mW
+     - 1.91 mV/dB
+     - 77.8 mV
+     - 13.4 mV
+   * - ss, -40 C
+     - 0.525 dB
+     - 25.15 dB
+     - -20.15 dBm
+     - 0.681 mW
+     - 2.11 mV/dB
+     - 68.7 mV
+     - 29.6 mV
+   * - ss, 27 C
+     - 0.599 dB
+     - 25.22 dB
+     - -20.22 dBm
+     - 0.700 mW
+     - 2.10 mV/dB
+     - 75.4 mV
+     - 22.8 mV
+   * - ss, 125 C
+     - 0.256 dB
+     - 25.80 dB
+     - -21.25 dBm
+     - 0.741 mW
+     - 2.14 mV/dB
+     - 85.1 mV
+     - 15.3 mV
+   * - ff, -40 C
+     - 0.631 dB
+     - 24.67 dB
+     - -19.67 dBm
+     - 0.768 mW
+     - 1.67 mV/dB
+     - 57.5 mV
+     - 22.7 mV
+   * - ff, 27 C
+     - 0.758 dB
+     - 24.60 dB
+     - -19.60 dBm
+     - 0.786 mW
+     - 1.66 mV/dB
+     - 62.3 mV
+     - 17.2 mV
+   * - ff, 125 C
+     - 0.386 dB
+     - 25.04 dB
+     - -20.32 dBm
+     - 0.827 mW
+     - 1.67 mV/dB
+     - 69.5 mV
+     - 11.3 mV
+
+Every point of the nine sweeps settled. Power counts the servo, its reference and the
+divider. The own rows hold as well: ``squarelaw`` 0.791 at tt, 27 C, the two measuring
+paths within 2.0e-7 mV and 2.2e-8 dB, ``settling`` 9.5 to 14.2 ns, and after a 20 mV
+supply step vref moves by 2.9 to 4.6 mV with no overshoot and settles within 2 % in 66 to
+143 ns. The stretch rows stay missed: ``sensitivity`` 1.66 to 2.14 mV/dB against
+30 mV/dB, and on the loaded line ``loaded_log_error`` is 1.96 to 6.49 dB where the fixed
+window gives a value and none at 125 C, where its line reaches zero, and ``loaded_mdp``
+is -15.7 to -13.1 dBm with none at ff, 27 C.
+
+.. list-table:: Offset of the redesign, 40 samples at each condition
+   :header-rows: 1
+
+   * - condition
+     - mean
+     - sigma
+     - mean plus 3 sigma
+     - Vref of the samples
+     - supply
+     - largest drift
+   * - tt, -40 C
+     - 0.081 mV
+     - 1.085 mV
+     - 3.33 mV
+     - 62.1 to 65.4 mV
+     - 257 to 271 uA
+     - 0.002 uV
+   * - tt, 125 C
+     - 0.053 mV
+     - 0.807 mV
+     - 2.47 mV
+     - 76.6 to 79.4 mV
+     - 322 to 333 uA
+     - 0.001 uV
+   * - ss, -40 C
+     - 0.090 mV
+     - 1.189 mV
+     - 3.66 mV
+     - 67.1 to 70.7 mV
+     - 238 to 252 uA
+     - 0.001 uV
+   * - ss, 125 C
+     - 0.060 mV
+     - 0.896 mV
+     - 2.75 mV
+     - 83.8 to 86.9 mV
+     - 302 to 313 uA
+     - 0.003 uV
+   * - ff, -40 C
+     - 0.070 mV
+     - 0.966 mV
+     - 2.97 mV
+     - 56.2 to 59.1 mV
+     - 277 to 292 uA
+     - 0.006 uV
+   * - ff, 125 C
+     - 0.046 mV
+     - 0.710 mV
+     - 2.18 mV
+     - 68.5 to 70.9 mV
+     - 344 to 356 uA
+     - 0.001 uV
+
+Every sample started, settled (drift over the last 0.5 us at most 0.006 uV against the
+own row's 60 uV) and held Vref within 10 % of its condition's Vq (own rows
+``offset_vref_*``). The start-up bench reached the same Vq at the nine conditions with at
+most 0.005 uV of drift over its last microsecond.
+
+With the tail reference's resistor tied to vdd instead of vss (the planted fault
+``tail_dead``, ``tests/faults/redesign_tail_dead.patch``), the start-up bench at tt, 27 C
+reads Vref 3.7 uV against the own row's least of 62.5 mV. The figure comes from the
+faulted run of ``signoff run signoff/redesign/detector.toml --only faults``, which was
+stopped once it had printed it. signoff can't judge that catch yet: with no layout, the
+clean copy fails the layout item of every own row as well.
+
+Trials
+~~~~~~
+
+The first sizing was the core of the schematic studies with the servo of this section: a
+1:4 mirror of units 1.755 um by 2 um at 25.6 uA, Rout 713 ohm (``FIRST_SIZING`` in the
+sizing code). It met every margin kept before layout, with an offset of 4.03 mV at ss,
+-40 C (``make redesign-nominal`` while it was the design). Its offset split (below) showed
+that the 40 fixed seeds sit low for this netlist, so three trials looked for more offset
+margin. Each is a netlist of ``make views-redesign`` and ran the sweep at the nine
+conditions and the offset at its six. The first sizing's figures come from ``make
+redesign-nominal`` while it was the design, and ``mirrors_x2`` and ``rectifier_x1p5`` ran
+with the commands of ``make redesign-trials`` at that time. All three swept with the first
+sizing's 172-cycle points, which the target keeps for them through
+``signoff/redesign/trials.toml`` and ``benches/redesign/trials/``; every point settled. The 1:2 mirror ran first as a trial at those points and then as the design at
+its own 112-cycle points; its figures below are the design's (``make redesign-nominal``),
+within 0.004 dB of the trial's.
+
+.. list-table:: Trials on the first sizing, worst of the nine conditions
+   :header-rows: 1
+
+   * - netlist
+     - what changed
+     - log error
+     - range
+     - mdp
+     - power
+     - offset at ss, -40 C
+   * - ``first_sizing``
+     - nothing
+     - 0.713 dB, ff, 27 C
+     - 24.50 dB
+     - -19.50 dBm
+     - 0.886 mW
+     - 4.03 mV
+   * - ``mirrors_x2``
+     - mirror units twice the area at the same W/L (2.485 um by 2.83 um), drain target
+       10 mV lower
+     - 0.769 dB, ff, 27 C
+     - 23.42 dB
+     - -19.00 dBm
+     - 0.820 mW
+     - 3.72 mV
+   * - ``rectifier_x1p5``
+     - MN1 1.5 times the area (360 um in 60 fingers), Cc 3.0 pF
+     - 0.659 dB, ff, 27 C
+     - 23.61 dB
+     - -19.26 dBm, ff, 125 C
+     - 0.902 mW
+     - 3.57 mV
+   * - 1:2 mirror, the design
+     - M = 2 at 5/3 of the current, mirror units 2.93 um by 2 um, Rout 855 ohm, the same Vq
+       and supply current
+     - 0.758 dB, ff, 27 C
+     - 24.60 dB
+     - -19.60 dBm
+     - 0.827 mW
+     - 3.66 mV
+
+The 1:2 mirror keeps every margin, lowers the offset by 0.37 mV and the power by 59 uW,
+which the 1.98 V supply needs most (section "Crossings of the redesign"). The larger
+mirror units put mdp on its margin, and the larger MN1 raises the power. The design took
+the 1:2 mirror.
+
+Crossings of the redesign
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make redesign-crossings`` ran the sweep, the start-up bench and 40 offset samples at the
+four supply crossings and at 1.98 V (ss, high R and C, -40 C; ff, low R and C, 125 C),
+with ``signoff sim signoff/redesign/crossings.toml sweep startup offset --schematic
+--corner CROSSING --at temp=T``.
+
+.. list-table:: The redesign's sweep at the crossings and at 1.98 V
+   :header-rows: 1
+
+   * - crossing
+     - corner
+     - log error
+     - range
+     - mdp
+     - power
+     - Vq
+     - y(-18 dBm)
+   * - ``slow_cold_low``
+     - ss, high R and C, 1.62 V, -40 C
+     - 0.796 dB
+     - 24.55 dB
+     - -19.55 dBm
+     - 0.378 mW
+     - 33.6 mV
+     - 19.3 mV
+   * - ``fast_hot_low``
+     - ff, low R and C, 1.62 V, 125 C
+     - 0.706 dB
+     - 22.14 dB
+     - -18.07 dBm
+     - 0.542 mW
+     - 45.7 mV
+     - 8.3 mV
+   * - ``slow_mos_fast_rc``
+     - ss, low R and C, 1.8 V, 27 C
+     - 0.801 dB
+     - 24.30 dB
+     - -19.30 dBm
+     - 0.718 mW
+     - 55.9 mV
+     - 16.1 mV
+   * - ``fast_mos_slow_rc``
+     - ff, high R and C, 1.8 V, 27 C
+     - 0.569 dB
+     - 25.53 dB
+     - -20.53 dBm
+     - 0.767 mW
+     - 84.1 mV
+     - 24.4 mV
+   * - ``slow_cold_high``
+     - ss, high R and C, 1.98 V, -40 C
+     - 0.376 dB
+     - 25.37 dB
+     - -20.37 dBm
+     - 1.101 mW
+     - 115.0 mV
+     - 39.8 mV
+   * - ``fast_hot_high``
+     - ff, low R and C, 1.98 V, 125 C
+     - 0.581 dB
+     - 27.00 dB
+     - -22.00 dBm
+     - 1.188 mW
+     - 97.2 mV
+     - 14.4 mV
+
+.. list-table:: Start-up and offset at the crossings and at 1.98 V
+   :header-rows: 1
+
+   * - crossing
+     - start-up Vref
+     - start-up supply
+     - start-up drift
+     - offset, mean plus 3 sigma
+     - Vref of the 40 samples
+     - largest drift
+   * - ``slow_cold_low``
+     - 33.6 mV
+     - 128 uA
+     - 0.0030 uV
+     - 2.13 mV
+     - 32.5 to 35.0 mV
+     - 0.0014 uV
+   * - ``fast_hot_low``
+     - 45.7 mV
+     - 239 uA
+     - 0.0048 uV
+     - 1.56 mV
+     - 44.9 to 46.8 mV
+     - 0.0008 uV
+   * - ``slow_mos_fast_rc``
+     - 55.9 mV
+     - 282 uA
+     - 0.0009 uV
+     - 2.40 mV
+     - 54.8 to 57.3 mV
+     - 0.0014 uV
+   * - ``fast_mos_slow_rc``
+     - 84.1 mV
+     - 297 uA
+     - 0.0010 uV
+     - 3.52 mV
+     - 82.5 to 86.1 mV
+     - 0.0009 uV
+   * - ``slow_cold_high``
+     - 115.0 mV
+     - 395 uA
+     - 0.0074 uV
+     - 5.54 mV
+     - 112.9 to 117.7 mV
+     - 0.0016 uV
+   * - ``fast_hot_high``
+     - 97.2 mV
+     - 476 uA
+     - 0.0038 uV
+     - 2.88 mV
+     - 96.0 to 98.9 mV
+     - 0.0006 uV
+
+The four crossings meet every binding row. The thinnest is ``fast_hot_low``, with an mdp of
+-18.07 dBm: at 1.62 V the drain target falls by 14.5 mV and MP2's Vsg by 165 mV, Iq falls
+with it, and y(-18 dBm) is only 8.3 mV there, so the y - 6 mV curve decides. The first
+sizing, with the 1:4 mirror, missed this crossing (1.080 dB and -17.61 dBm, row A7 of
+doc/design_review.rst); the 1:2 mirror's larger current mends it. Every start-up run and
+every offset sample starts and settles, and the offset holds within 6 mV at all six, at
+5.54 mV at worst at ``slow_cold_high``, where Vq is 115 mV.
+
+Power misses at both 1.98 V corners: 1.101 mW at ``slow_cold_high`` and 1.188 mW at
+``fast_hot_high``, against the 1.0 mW of the nine conditions. The cause is the one that
+costs signal at 1.62 V. The servo holds MN1's drain near 0.145 V, so MP2's Vsg takes up
+every change of VDD (0.92 of it), and Iq grows as the square of the pfet's overdrive: the
+start-up supply is 476 uA at ``fast_hot_high`` against 349 uA at ff, 125 C and 1.8 V. The
+window of the drain target (section "Window of the bias") leaves no room to move the
+target with VDD, and a smaller Iq loses ``fast_hot_low``. A mirror current that does not
+follow VDD, with the drain still held, would mend both ends; that needs a change of
+topology and was not tried. The miss stands in ``signoff/pending`` under
+``unbuilt:run:crossings_power_detector``.
+
 What is still open
 ------------------
 
-The detector is laid out, clean in DRC, LVS and the layout rule check, and judged on its
-extracted netlist. After extraction it misses ``log_error`` and ``mdp`` at the hot and
-typical conditions (section "Results after extraction"), and the offset stays out of reach
-with its three attempts. The three rows stand in ``signoff/pending`` with their figures.
-The design has not been tuned against the extracted netlist yet. The replica fault
+The drawn detector is laid out, clean in DRC, LVS and the layout rule check, and judged on
+its extracted netlist. After extraction it misses ``log_error`` and ``mdp`` at the hot and
+typical conditions (section "Results after extraction") and misses the offset by a factor
+of 25. The three rows stand in ``signoff/pending`` with their figures. The replica fault
 ``replica_pfet_wider`` is not planted. After extraction the crossing ``fast_mos_slow_rc``
-misses log error and mdp (section "Crossings"). The extraction holds coupling capacitance but no wiring
-resistance (section "Layout").
+misses log error and mdp (section "Crossings"). The extraction holds coupling capacitance
+but no wiring resistance (section "Layout").
+
+The low-Vq redesign (section "Redesign for the offset") meets the five binding rows at the
+nine conditions on the schematic with the margins kept before layout. It is not drawn yet,
+so CI still judges the first design. On the schematic it misses power at 1.98 V and log
+error and mdp at ``fast_hot_low``, because its Iq follows the supply (section "Crossings
+of the redesign").
