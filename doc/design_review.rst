@@ -369,7 +369,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
        in its ratio form"). Open row ``detector:spec:offset`` until the redesign is drawn.
    * - T7
      - The servo pair and the pfet pair primitive use pfet_01v8_lvt, which is not one of the
-       statement of work's four devices, and its mismatch is about twice the standard
+       specification's four devices, and its mismatch is about twice the standard
        pfet's. The rows of ``pdiffpair`` read 11.0 mV at 3 sigma, against 3 mV in an own
        stretch row. The kit's threshold mismatch is 10.89 mV um against 5.856 mV um.
      - medium
@@ -459,7 +459,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
        so a cascode has no headroom. Eight times the mirror width gives 1.341 V but puts
        1.52 pF on the mirror node, 6.4 ns against a tau_max of 3.85 ns. The low-threshold
        pfet has an A_VGS of 11.6 mV um against 6.4, which would put the offset near 7.5 mV,
-       and it is not one of the statement of work's four devices.
+       and it is not one of the specification's four devices.
      - medium
      - The mirror is first sized for headroom at 1.62 V, ss, -40 C, and the offset split is
        then made again. The mirror node's C/gm counts in tau_max. Only the four devices are

@@ -469,7 +469,7 @@ adds ``pdiffpair`` and ``pairblock``. ``pairblock`` has no bench. DRC, LVS and t
 rule check judge it.
 
 ``pdiffpair`` was first drawn on the low-threshold pfet. It now uses the standard
-``pfet_01v8`` at the same shape, because the statement of work allows only the four devices
+``pfet_01v8`` at the same shape, because the specification allows only the four devices
 named at the top of this page. The ring clears everything drawn inside it, and lvtn reached
 0.055 um further than psdm on each side, so the outline narrows by 0.11 um. The figures
 below come from the signoff 1.6c run of ``signoff run signoff/primitives.toml`` on

@@ -80,7 +80,7 @@ def test_spice_devices_carry_the_drawn_fingers(cell):
     assert dummy["d"] == dummy["g"] == dummy["s"] == cell.supply_net
 
 
-# The statement of work allows these four devices and no other.
+# The specification allows these four devices and no other.
 ALLOWED_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
                   "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1"}
 

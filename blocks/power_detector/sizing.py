@@ -4,7 +4,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, replace
 
-from tekmatchcell.describe import Capacitor, DrainTarget, Mos, PowerDetector, Resistor, Ring, TargetNetwork
+from tekmatchcell.describe import Capacitor, DrainTarget, Mirror, Mos, PowerDetector, Resistor, Ring, TargetNetwork
 from tekmatchcell.primitives import diffpair, mimarray, mirror, mirrorpair, resarray
 from tekmatchcell.units import Length, nm
 
@@ -141,20 +141,26 @@ def size(targets: Targets = Targets()) -> Sized:
     # (1.13 V at 1 uA for 8 by 1 um at ss, -40 C) would leave the tail no headroom under 1.8 V
     amplifier = diffpair.describe("amplifier", Mos("pfet_lvt", nm(5000), nm(1000)), 2, NWELL_RING)
     amplifier = _renamed(amplifier, inp="vtarget", inn="vref", outn="ota", outp="vbias", tail="tail")
-    amplifier_load = mirror.describe("amplifier_load", Mos("nfet", nm(1000), nm(2000)), 1, RING)
-    amplifier_load = _renamed(amplifier_load, diode_net="ota", output_net="vbias")
-    current_reference = mirror.describe("current_reference", Mos("pfet", nm(5000), nm(1000)), 1, NWELL_RING)
-    current_reference = _renamed(current_reference, diode_net="pbias", output_net="tail")
-    r_ref = (VDD_V - REFERENCE_VSG_V) / t.amplifier_tail_a
-    reference_resistor = target_resistor("reference_resistor", r_ref / SHEET_OHM * TARGET_RES_W_UM, "pbias", "vss")
-    byp_side = rounded(mim_side_um(t.bypass_f))
-    bypass = Capacitor("bypass", byp_side, byp_side, 1, "vbias", "vss")
+    amplifier_load, current_reference, reference_resistor, bypass = servo_bias(t.amplifier_tail_a, 1, t.bypass_f)
 
     cell = PowerDetector("power_detector", rectifier, mirrors, load, filt, coupling, replica_coupling,
                          gate_bias, target, amplifier, amplifier_load, current_reference,
                          reference_resistor, bypass)
     return Sized(cell, i_q, 2 * SHEET_OHM * load.l.um / load.w.um, 4 * mim_f(cf_side), mim_f(cc_side), c_g,
                  2 * SHEET_OHM * gate_bias.l.um / gate_bias.w.um)
+
+
+def servo_bias(tail_a: float, ratio: int, bypass_f: float) -> tuple[Mirror, Mirror, Resistor, Capacitor]:
+    """The servo's nfet mirror load on ota and vbias, its pfet tail mirror of 1:ratio, the
+    tail reference's resistor from pbias to vss, and Cbyp on vbias."""
+    load = _renamed(mirror.describe("amplifier_load", Mos("nfet", nm(1000), nm(2000)), 1, RING),
+                    diode_net="ota", output_net="vbias")
+    tail = _renamed(mirror.describe("current_reference", Mos("pfet", nm(5000), nm(1000)), ratio, NWELL_RING),
+                    diode_net="pbias", output_net="tail")
+    r_ref = (VDD_V - REFERENCE_VSG_V) / (tail_a / ratio)
+    resistor = target_resistor("reference_resistor", r_ref / SHEET_OHM * TARGET_RES_W_UM, "pbias", "vss")
+    side = rounded(mim_side_um(bypass_f))
+    return load, tail, resistor, Capacitor("bypass", side, side, 1, "vbias", "vss")
 
 
 def target_shares(targets: Targets) -> dict[str, float]:
@@ -422,15 +428,8 @@ def size_held_drain(targets: HeldDrainTargets = HeldDrainTargets()) -> HeldDrain
     # resistor reference through a 1:reference_ratio mirror
     amplifier = diffpair.describe("amplifier", Mos("pfet", nm(5000), nm(1000)), 2, NWELL_RING)
     amplifier = _renamed(amplifier, inp="refmirror", inn="vtarget", outn="ota", outp="vbias", tail="tail")
-    amplifier_load = mirror.describe("amplifier_load", Mos("nfet", nm(1000), nm(2000)), 1, RING)
-    amplifier_load = _renamed(amplifier_load, diode_net="ota", output_net="vbias")
-    current_reference = mirror.describe("current_reference", Mos("pfet", nm(5000), nm(1000)),
-                                        t.reference_ratio, NWELL_RING)
-    current_reference = _renamed(current_reference, diode_net="pbias", output_net="tail")
-    r_ref = (VDD_V - REFERENCE_VSG_V) / (t.amplifier_tail_a / t.reference_ratio)
-    reference_resistor = target_resistor("reference_resistor", r_ref / SHEET_OHM * TARGET_RES_W_UM, "pbias", "vss")
-    byp_side = rounded(mim_side_um(t.bypass_f))
-    bypass = Capacitor("bypass", byp_side, byp_side, 1, "vbias", "vss")
+    amplifier_load, current_reference, reference_resistor, bypass = servo_bias(
+        t.amplifier_tail_a, t.reference_ratio, t.bypass_f)
 
     cell = PowerDetector("power_detector", rectifier, mirrors, load, filt, coupling, replica_coupling,
                          gate_bias, target, amplifier, amplifier_load, current_reference,
