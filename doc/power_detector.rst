@@ -1403,22 +1403,22 @@ y = Y ln(1 + P / Pk) with its knee Pk at -24 dBm and y(-18 dBm) = 21 mV gives 0.
 log error, 23.6 dB of range and an mdp of -19.3 dBm through the project's measuring code
 (``tekmatchcell.measure.detector.sweep_figures`` on the 36 points, every point settled).
 With y(-18 dBm) = 14 mV it gives 0.70 dB and -18.5 dBm. So 3 sigma may be a fair share of
-y(-18 dBm), and the ratio may be near 0.08 at the worst offset condition. The
-drawn design sits at 0.2 to 0.3. Its Vq near 1 V was chosen so that MP3 leaving saturation
-compresses the curve, and its matched areas are small (MN1 7.2 um^2, mirror units
-0.22 um^2, Rout 19 um^2 a side).
-
+y(-18 dBm), and the ratio may be near 0.08 at the worst offset condition. The drawn
+design sits at 0.15 to 0.35 (first table below). Its Vq near 1 V was chosen so that MP3
+leaving saturation compresses the curve, and its matched areas are small (MN1 7.2 um^2,
+mirror units 0.22 um^2, Rout 19 um^2 a side).
 
 The tables give the budget at the six offset conditions for both designs, from ``make
 redesign-split``. Each group's part is the sigma of the offset over the same 40 fixed-seed
 samples with only that group's mismatch on (``mult=1e6`` on every other device, which
 the kit uses only in its mismatch terms), as a share of Vq. Sample by sample, the three
-parts add up to the full run's offset within 0.004 to 0.007 mV (sigma of the remainder),
-so the servo, its target and Rb add nothing. The column "40 samples" is the full run's
-sigma over Vq, and "groups together" the root sum of the three parts. In both designs the
-full run reads a fifth below the root sum at every condition: over these 40 seeds the
-groups' draws happen to partly cancel. A netlist that draws them in another order, as a
-new layout will, can lose that. The ratio of the groups is the figure to budget with.
+parts add up to the full run's offset, within a remainder of 0.004 to 0.007 mV (sigma) in
+the redesign and 0.5 to 2.2 mV in the drawn detector, so the servo, its target and Rb add
+little. The column "40 samples" is the full run's sigma over Vq, and "groups together"
+the root sum of the three parts. In both designs the full run reads about a fifth below
+the root sum at every condition, because over these 40 seeds the groups' draws happen to
+partly cancel. A netlist that draws them in another order, as a new layout will, can lose
+that, so the ratio of the groups is the figure to budget with.
 
 .. list-table:: The drawn detector's budget on the schematic
    :header-rows: 1
@@ -1623,14 +1623,15 @@ The redesign keeps the topology of section "The circuit" and changes four things
   a share of VDD from two res_xhigh_po resistors (306.5 kohm from vdd, 26.85 kohm to vss,
   5.4 uA). The pair's inputs take the opposite order from the drawn design's, since a high
   drain must raise vbias. Iq then follows the pfet's own law at a fixed drain. A target
-  current would set the drain only through MP2's Vsg, at 3 to 4 mV of drain for each
-  percent of Iq, and the bias path's mismatch would spread it by 11 to 14 mV.
+  current would set the drain only through MP2's Vsg, and the schematic studies behind
+  row T8 of doc/design_review.rst found that the bias path's mismatch then spreads the
+  drain by 11 to 14 mV (sigma), against about 5 mV with the drain held.
 
 The servo uses the standard pfet_01v8 for its pair (20 um by 1 um a side), with a 40 uA
 tail from a 1:4 pfet mirror whose 10 uA reference branch is an 80 kohm res_xhigh_po to
-vss, and a 30 pF bypass on vbias. The 40 uA tail charges the bypass within the benches'
-start-up time, and the 30 pF keeps the sweep's RF steps off vbias. The 1:4 reference saves
-30 uA against a 1:1 mirror. Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 are
+vss, and a 30 pF bypass on vbias. The same studies found that 10 pF let the sweep's RF
+steps unsettle points through vbias, and that an 8 uA tail could not charge 30 pF within
+the offset bench's 3 us. The 1:4 reference saves 30 uA against a 1:1 mirror. Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 are
 used, and the netlist has no ideal element.
 
 ``blocks/power_detector/sizing.py`` sizes it from ``HeldDrainTargets`` (the drain target,
