@@ -4,5 +4,6 @@ power detector step response, RF off to 0 dBm and back
 * to 0 dBm and back. benches/detector_post.py step measures it with numpy (settle_ns), this
 * deck with meas (settle_ns_meas).
 .include detector_design.sp
+.include detector_nodeset.sp
 .include detector_step_common.sp
 .end

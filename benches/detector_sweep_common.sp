@@ -9,7 +9,7 @@
 
 * Point schedule
 * The including deck sets point_cycles, tau_max and tstep (benches/detector_schedule.sp),
-* and rect_w, rect_l, rect_nf and the nodeset (benches/detector_design.sp).
+* rect_w, rect_l and rect_nf (benches/detector_design.sp) and the nodeset (benches/detector_nodeset.sp).
 .param freq=2.4e9 points=36 pin_first=-30 pin_step=1 rsource=50
 .param period={1 / freq} tpoint={point_cycles / freq} tstop={points * point_cycles / freq}
 

@@ -6,5 +6,6 @@ power detector reference sweep: twice the point length at an 8 ps step
 .param tau_max=3.85n
 .param tstep=8p
 .include detector_design.sp
+.include detector_nodeset.sp
 .include detector_sweep_common.sp
 .end

@@ -357,6 +357,19 @@ def test_each_redesign_deck_takes_its_own_design_file(deck):
     assert text.rstrip().endswith(".end")
 
 
+@pytest.mark.parametrize("folder", ["", "redesign/"])
+def test_only_benches_that_start_from_an_operating_point_take_the_nodeset(folder):
+    # a nodeset on the ramp-started benches sets the operating point at VDD = 0 from 1 V
+    # guesses, and one extracted offset sample of the drawn detector then ran for minutes
+    print(f"nodeset includes of benches/{folder}")
+    for deck, starts_from_op in (("detector_sweep.sp", True), ("detector_loaded.sp", True),
+                                 ("detector_step.sp", True), ("detector_offset.sp", False),
+                                 ("detector_startup.sp", False), ("detector_servo.sp", False)):
+        text = (ROOT / "benches" / folder / deck).read_text()
+        assert (".include detector_nodeset.sp" in text) == starts_from_op, deck
+    assert ".nodeset" not in (ROOT / "benches" / folder / "detector_design.sp").read_text()
+
+
 def test_no_shared_body_names_a_design():
     print("the shared bodies carry no nodeset and no rectifier size")
     for body in (ROOT / "benches").glob("detector_*_common.sp"):

@@ -9,6 +9,3 @@
 
 * Servo loop
 .param tau_loop=20n
-
-* Operating point
-.nodeset v(vdet)=0.07 v(vref)=0.07 v(xdut.vbias)=0.5 v(xdut.vtarget)=0.145 v(xdut.mirror)=0.145 v(xdut.refmirror)=0.145
