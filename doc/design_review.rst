@@ -31,7 +31,7 @@ in the redesign of the detector on the schematic (doc/power_detector.rst, "Redes
 the offset"), and the last column names the runs of it that cover them.
 
 A review of that redesign, by one reviewer with no part in it, gave A6 to A9. It ran its
-own decks on the redesign's first sizing (the 1:4 mirror of doc/power_detector.rst,
+own decks on the redesign's first sizing (the 1:4 mirror of doc/power_detector_study.rst,
 "Trials") for headroom at 1.62 V, start-up from both supply ramps at every corner,
 release from forced states, the loop's gain and phase margin, leakage at 125 C and RF
 leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin is 71.8 to
@@ -119,7 +119,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
      - ``window_means`` and ``is_settled`` with tests of a slow tail, y = 0 and y < 0
        (``tests/test_detector_measure.py``). Point lengths come from the sizing code's tau_max,
        checked by ``tests/test_detector_benches.py``. The design of issue 10 has no unsettled
-       point since Cbyp grew to 10 pF (doc/power_detector.rst, "Design study").
+       point since Cbyp grew to 10 pF (doc/power_detector_study.rst, "Design study").
    * - E3
      - Tests of simulated figures have no input when pytest runs before signoff: a fresh
        clone has no run folders.
@@ -255,7 +255,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
      - The mirror units are 0.44 by 0.5 um again, as in the trial of the change (gm/Id of
        MP2 3.1 per volt), which compresses the output sooner.
      - Rows ``log_error`` and ``mdp`` on the schematic: worst 0.968 dB and -18.12 dBm at ss,
-       125 C (doc/power_detector.rst, "Results").
+       125 C (doc/power_detector_study.rst, "Results on the schematic").
    * - A2
      - MP3 and MP3' leave saturation. With no RF at 125 C, MP3's Vsd is 0.59 to 0.61 V
        against a vdsat of 0.67 to 0.71 V, and at 0 dBm 0.32 to 0.53 V everywhere. On a
@@ -298,7 +298,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
        vtarget and diode. The offset, start-up and servo benches start from a supply ramp.
      - ``benches/detector_sweep_common.sp`` and ``benches/detector_step.sp``.
    * - T1
-     - The offset budget (doc/power_detector.rst, "Budgets") kept the first design's Vq and
+     - The offset budget (doc/power_detector_study.rst, "Budgets") kept the first design's Vq and
        compression, so neither "lowering Vq does not help" nor "out of reach" follows from
        it. After extraction the drawn design reads 152 to 161 mV at mean plus 3 sigma, with
        a relative sigma of 4.4 to 6.2 % and sigma(y0) / y(-18 dBm) of 0.23 to 0.32. A core at
@@ -365,7 +365,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
        ``signoff/pending`` are made again on the final commit.
      - On the schematic the redesign reads 3.66 mV at ss, -40 C over its 40 seeds, and
        4.48 mV from the root sum of its groups' parts, which a reshuffled draw can reach;
-       both are within 4.5 mV (``make redesign-split``, doc/power_detector.rst, "The budget
+       both are within 4.5 mV (``make redesign-split``, doc/power_detector_study.rst, "The budget
        in its ratio form"). Open row ``detector:spec:offset`` until the redesign is drawn.
    * - T7
      - The servo pair and the pfet pair primitive use pfet_01v8_lvt, which is not one of the
@@ -405,7 +405,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
        the margin, and the sizing code prints it there. The reference's current counts in
        the power.
      - ``python -m blocks.power_detector.sizing`` prints the budget at the six conditions,
-       and doc/power_detector.rst, "The budget in its ratio form", gives it from runs for
+       and doc/power_detector_study.rst, "The budget in its ratio form", gives it from runs for
        both designs; the redesign's worst is at ss, -40 C. Its power, 0.827 mW at worst,
        counts the reference and the divider. Open row ``detector:spec:offset`` until the
        redesign is drawn.
@@ -422,8 +422,8 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
        extreme Vref at ss and ff, 125 C.
      - With the drain held, the window is measured in the drain target (-20 to +20 mV at
        five conditions) and the sweep runs with the bias path's 3 sigma, 6.6 mV, each way at
-       ss and ff, 125 C, all met (``make redesign-window``, doc/power_detector.rst, "Window
-       of the bias"). The sweep at the two samples of most extreme Vref was not run: the
+       ss and ff, 125 C, all met (``make redesign-window``, doc/power_detector_study.rst,
+       "Window of the bias"). The sweep at the two samples of most extreme Vref was not run: the
        samples' spread of Vref is the core's mismatch, which the offset row holds, and the
        bias path's share is the 3 sigma shift above. Open rows ``detector:spec:log_error``
        and ``detector:spec:mdp`` until the redesign is drawn.
@@ -477,7 +477,7 @@ leaking into vbias at +5 dBm, and found no fault there: the loop's phase margin 
        1.98 V the supply is already 1.002 mW. Moving the drain target by 20 mV either way
        does not help (1.256 and 1.290 mW).
      - high
-     - Not mended. The 1:2 mirror (doc/power_detector.rst, "Trials") lowers the power, but
+     - Not mended. The 1:2 mirror (doc/power_detector_study.rst, "Trials") lowers the power, but
        not under 1 mW at 1.98 V. A mend needs an Iq that does not follow VDD while the drain
        stays near 0.145 V, which MP2 alone can't give: its Vsg takes up every change of VDD.
      - Listed miss: ``unbuilt:run:crossings_power_detector``. The design draws 1.101 mW at

@@ -38,6 +38,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 | `tests/` | pytest; `tests/cases` written here, `tests/fixtures` taken from elsewhere |
 | `doc/primitives.rst` | the user guide of the primitives: descriptions, sizing, views, specification, results, crossings, the layout rule check |
 | `doc/power_detector.rst` | the user guide of the power detector: circuit, ports, sizing, layout, figure definitions, results |
+| `doc/power_detector_study.rst` | the power detector's budgets, design studies and trials, each with its run |
 | `doc/design_review.rst` | each design-review finding, its fix, and the test or run that covers it |
 
 ## Signed-off cells
