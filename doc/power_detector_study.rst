@@ -852,8 +852,12 @@ ff, 125 C (netlists ``bias_low`` and ``bias_high``):
      - 0.622 dB, 26.0 dB, -21.00 dBm
 
 The divider makes the target a fixed share of VDD, 0.0806, so it moves by 14.5 mV for the
-0.18 V from 1.8 V to either end of the supply range, about the window's nearer edge, and
-Iq moves with the pfet's Vsg on top of it (doc/power_detector.rst, section "Crossings of the redesign").
+0.18 V from 1.8 V to either end of the supply range, and Iq moves with the pfet's Vsg on top
+of it. The sizing code carries the window (``DRAIN_WINDOW_V``) and prints how much of it
+the bias path's 3 sigma and the supply's move take together: 21.1 mV, inside the 23 mV
+below and outside the 14 mV above. The window was measured at 1.8 V only, and at 1.98 V,
+where the target sits 14.5 mV higher, the sweep rows still hold (doc/power_detector.rst,
+section "Crossings of the redesign"), so the rule is stricter there than the runs.
 
 
 Trials

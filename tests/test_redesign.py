@@ -239,3 +239,22 @@ def test_offset_budget_by_hand_at_ss_cold():
     assert budget.ratio == pytest.approx(0.0487, rel=0.01)
     assert budget.rise == pytest.approx(29.62 / 68.7, rel=1e-3)
     assert budget.faulted_v == pytest.approx(11.19e-3, rel=0.01)
+
+
+# Drain window
+
+def test_window_use_by_hand():
+    # 3 sigma of the bias path, 3 * 2.21 mV = 6.64 mV, plus 0.145 / 1.8 * 0.18 V = 14.5 mV
+    use = sizing.held_drain_window_use(SIZED)
+    assert use["use_v"] == pytest.approx(0.00664 + 0.0145, abs=1e-4)
+    assert use["fits_below"] and not use["fits_above"]
+
+
+@pytest.mark.parametrize("edges, below, above", [((-0.0212, 0.030), True, True),
+                                                 ((-0.0210, 0.030), False, True),
+                                                 ((-0.030, 0.0212), True, True),
+                                                 ((-0.030, 0.0210), True, False)])
+def test_window_use_just_past_each_edge(monkeypatch, edges, below, above):
+    monkeypatch.setattr(sizing, "DRAIN_WINDOW_V", edges)
+    use = sizing.held_drain_window_use(SIZED)
+    assert (use["fits_below"], use["fits_above"]) == (below, above)

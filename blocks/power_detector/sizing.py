@@ -538,6 +538,23 @@ def held_drain_budget(sized: HeldDrainSized) -> list[OffsetBudget]:
     return rows
 
 
+# Window of the drain target about drain_v at 1.8 V: the shifts at which a sweep row reaches
+# its limit at tt, ss and ff, 125 C or ff, -40 and 27 C (make redesign-window, signoff 1.6c,
+# 2026-12-21): mdp at ff, 125 C below, log error at ff, 27 C above
+DRAIN_WINDOW_V = (-0.023, 0.014)
+SUPPLY_STEP_V = 0.18                  # from 1.8 V to either end of 1.62 ... 1.98 V
+
+
+def held_drain_window_use(sized: HeldDrainSized) -> dict[str, float]:
+    """How much of the drain window each side takes: the bias path's 3 sigma plus the
+    target's move with the supply (a share of VDD), against the room to each edge."""
+    t = sized.targets
+    use = 3 * held_drain_bias_sigma_v(sized) + t.drain_v / VDD_V * SUPPLY_STEP_V
+    low, high = DRAIN_WINDOW_V
+    return {"use_v": use, "room_below_v": -low, "room_above_v": high,
+            "fits_below": use <= -low, "fits_above": use <= high}
+
+
 def held_drain_vref_bounds(process: str, temp: float) -> tuple[float, float]:
     """Bounds of Vref (V) of a working bias with RF off at one condition: 10 % about that
     condition's Vq. The 40 samples spread by 2 to 3 % each way; a dead bias reads near 0 V,
@@ -636,6 +653,10 @@ def report_held_drain() -> None:
     print(f"tau_max = {held_drain_tau_max_s(s) * 1e9:.2f} ns, point_cycles = {held_drain_point_cycles(s)}, "
           f"tau_loop = {held_drain_tau_loop_s(s) * 1e9:.1f} ns, start-up = {held_drain_start_s(s) * 1e6:.2f} us")
     print(f"bias path: the held drain's sigma {held_drain_bias_sigma_v(s) * 1e3:.2f} mV")
+    window = held_drain_window_use(s)
+    print(f"drain window {DRAIN_WINDOW_V[0] * 1e3:+.0f} ... {DRAIN_WINDOW_V[1] * 1e3:+.0f} mV: 3 sigma of the bias "
+          f"path plus the target's move over the supply take {window['use_v'] * 1e3:.1f} mV, "
+          f"{'inside' if window['fits_below'] else 'outside'} below, {'inside' if window['fits_above'] else 'outside'} above")
     print("offset budget by the area law, sigma(y0) / y(-18 dBm) = sigma_rel / (dI/Iq at -18 dBm):")
     print(f"{'condition':>12} {'MN1':>7} {'mirrors':>8} {'Rout':>7} {'sigma_rel':>10} {'sigma':>8} "
           f"{'dI/Iq':>6} {'ratio':>6} {'3 sigma':>8} {'faulted':>8}")
