@@ -6,7 +6,7 @@ Iin_n3 vdd in_n3 25u
 Xn3 in_n3 out_n3 0 nmirror3
 Ehold_n3 hold_n3 0 in_n3 0 1
 Vsense_n3 hold_n3 out_n3 0
-* pfet 1:1 mirror (the detector's MP2/MP3 shape), 50 uA in
+* pfet 1:1 mirror, 50 uA in
 Iin_p1 in_p1 0 50u
 Xp1 in_p1 out_p1 vdd pmirror1
 Ehold_p1 hold_p1 0 in_p1 0 1

@@ -26,8 +26,7 @@ itself with gdstk on the kit's layers. No kit cell or PCell is copied.
      - fingers 3.10 um wide and 4.19 um long, 4 fingers a unit
      - 82.42 by 6.775
    * - ``pmirror1``
-     - pfet current mirror 1:1 in the shape of the detector's MP2/MP3, row DOOD, n-well with
-       an n+ tap ring
+     - pfet current mirror 1:1, row DOOD, n-well with an n+ tap ring
      - fingers 17.31 um wide and 3.03 um long, 4 fingers a unit
      - 35.17 by 21.095
    * - ``ndiffpair``
@@ -129,7 +128,7 @@ A_VGS is the gate-voltage mismatch constant of a pair at equal current. ``make a
 nfet and 4.54 mV for the pfet, so A_VGS = sigma sqrt(W L / 2) is 3.9 mV um and 6.4 mV um.
 
 The mirrors aim at 0.5 % of ratio sigma at a gm/Id of 8 per volt, ``nmirror3`` at 25 uA
-in and ``pmirror1`` at 50 uA, the detector's branch current. The diff pair aims at 0.9 mV
+in and ``pmirror1`` at 50 uA. The diff pair aims at 0.9 mV
 of offset sigma, a third of its stretch row, at 20 uA of tail current and a gm/Id of 12 per
 volt.
 
@@ -140,16 +139,17 @@ least count that lets the row read the same from both ends: one for even N, two 
 Resistors and capacitors
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``rpair`` has the shape of the detector's Rout/Rout'. Its 1 um width is none of the kit's
+``rpair`` is a pair of four-unit resistors. Its 1 um width is none of the kit's
 fixed widths, so Magic extracts the generic ``sky130_fd_pr__res_xhigh_po``. The kit's
 mismatch model gives a unit sigma of 4.64 % um / sqrt(w l), that is 1.47 % for a
 10 um^2 unit, 0.73 % for four in series and 1.04 % on the ratio of two resistors. The
 stretch row's 0.5 % at 3 sigma would need about 1500 um^2 a resistor. The example does not
 aim at it.
 
-``mimpair`` has the shape of the detector's Cf/Cf'. The kit's model gives each unit
-sigma(dC/C) = 0.47 % um / sqrt(area), that is 0.094 % for a 25 um^2 unit, 0.047 % for a
-capacitor of four units and 0.066 % on the ratio. Three sigma is 0.20 %, under the stretch
+``mimpair`` has the arrangement of the detector's Cf/Cf', four units to each capacitor
+inside a ring of dummy units. Its units are 5 um squares, and Cf's are 5.975 um squares.
+The kit's model gives each unit sigma(dC/C) = 0.47 % um / sqrt(area), that is 0.094 % for
+a 25 um^2 unit, 0.047 % for a capacitor of four units and 0.066 % on the ratio. Three sigma is 0.20 %, under the stretch
 row's 0.3 %.
 
 ``nswitch`` is the switch primitive's example, 40 um of 0.15 um nfet with 1 um by 10 um

@@ -47,7 +47,7 @@ def describe(target: MirrorTarget) -> Mirror:
                            pin_side=Side.NORTH)
 
 
-# Mirrors: nfet 1:3, and pfet 1:1 shaped as the detector's MP2/MP3
+# Mirrors: nfet 1:3 and pfet 1:1
 TARGETS = (
     MirrorTarget("nmirror3", "nfet", 3, ua(25), gm_over_id=8.0, sigma_pct=0.5, rail="vss"),
     MirrorTarget("pmirror1", "pfet", 1, ua(50), gm_over_id=8.0, sigma_pct=0.5, rail="vdd"),
@@ -94,14 +94,14 @@ BENCH_TAIL_CURRENTS = {t.name: t.i_tail for t in PAIR_TARGETS}
 PFET_PAIRS = (diffpair.describe("pdiffpair", Mos("pfet", nm(5000), nm(1000)), 2,
                                 Ring(RING["width"], RING["clearance"], "vdd"), dummies=1, pin_side=Side.NORTH),)
 
-# Resistor pair shaped as the detector's Rout/Rout' (mismatch in doc/primitives.rst)
+# Resistor pair (mismatch in doc/primitives.rst)
 RESARRAYS = (resarray.describe("rpair", nm(1000), nm(10000), 4, 4, Ring(nm(290), nm(450), "vss")),)
 
 # Switch device example: 8 fingers of 5 um by 0.15 um, 18 kohm resistors
 SWITCHES = (switch.describe("nswitch", Mos("nfet", nm(5000), nm(150)), 8,
                             r_gate=(nm(1000), nm(10000)), r_body=(nm(1000), nm(10000))),)
 
-# MIM pair shaped as the detector's Cf/Cf', ABBA over BAAB in a ring of dummies
+# MIM pair in the arrangement of the detector's Cf/Cf', ABBA over BAAB in a ring of dummies
 MIMARRAYS = (mimarray.describe("mimpair", nm(5000), nm(5000), 4, Ring(nm(290), nm(300), "vss")),)
 
 # Mirror pair shaped as the detector's MP2/MP3 and MP2'/MP3': 1:4, two single-finger units

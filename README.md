@@ -46,7 +46,7 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 | cell | what | device size | outline |
 |---|---|---|---|
 | `nmirror3` | nfet current mirror 1:3, row ODOOOODO, one dummy at each end, p+ tap ring | fingers 3.10 um wide by 4.19 um long, 4 fingers a unit | 82.42 um by 6.775 um |
-| `pmirror1` | pfet current mirror 1:1 (the detector's MP2/MP3 shape), row DOOD, n-well with n+ tap ring | fingers 17.31 um wide by 3.03 um long, 4 fingers a unit | 35.17 um by 21.095 um |
+| `pmirror1` | pfet current mirror 1:1, row DOOD, n-well with n+ tap ring | fingers 17.31 um wide by 3.03 um long, 4 fingers a unit | 35.17 um by 21.095 um |
 | `ndiffpair` | nfet differential pair, row ABBA, one gate bar a finger pair, p+ tap ring; the tail is a port | fingers 2.50 um wide by 3.75 um long, 4 fingers a device | 42.26 um by 7.155 um |
 | `pdiffpair` | pfet differential pair (the detector's servo pair shape), row ABBA, n-well with n+ tap ring; the tail is a port | fingers 5 um wide by 1 um long, 4 fingers a device | 14.87 um by 9.595 um |
 | `rpair` | two res_xhigh_po resistors of four units each in series, row ABABBABA, one dummy unit at each end, p+ tap ring | units 1 um wide with a 10 um body | 15.73 um by 19.84 um |
