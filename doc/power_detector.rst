@@ -90,6 +90,15 @@ Ports
 Read the detector's output as the difference of vdet and vref. Neither port may be loaded
 with DC current, because Rout sets the gain.
 
+The line of y against Pin moves with temperature and supply. On the extracted detector at
+tt and 1.8 V, y at -18 dBm is 308 mV at -40 C, 207 mV at 27 C and 80 mV at 125 C, and the
+slope of the line is 6.73, 5.93 and 4.62 mV/dB. Read with the slope of 27 C, the fall of
+127 mV from 27 C to 125 C is 21 dB of input power. These figures are ``y18_mv`` and
+``slope_mv_per_db`` of the sweep bench in the CI run of issue 26 (``signoff run
+signoff/detector.toml``, signoff 1.6c, 2026-12-21). A change of the supply moves the line
+as well, since the servo target follows the supply (section "Crossings"). The log error holds only against the line of the temperature and supply at which
+you read, so a reading needs a calibration taken at its own temperature and supply.
+
 Sizing
 ------
 
