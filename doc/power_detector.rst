@@ -96,8 +96,9 @@ slope of the line is 6.73, 5.93 and 4.62 mV/dB. Read with the slope of 27 C, the
 127 mV from 27 C to 125 C is 21 dB of input power. These figures are ``y18_mv`` and
 ``slope_mv_per_db`` of the sweep bench in the CI run of issue 26 (``signoff run
 signoff/detector.toml``, signoff 1.6c, 2026-12-21). A change of the supply moves the line
-as well, since the servo target follows the supply (section "Crossings"). The log error holds only against the line of the temperature and supply at which
-you read, so a reading needs a calibration taken at its own temperature and supply.
+as well, since the servo target follows the supply (section "Crossings"). The log error
+holds only against the line of the temperature and supply at which you read, so a reading
+needs a calibration taken at its own temperature and supply.
 
 Sizing
 ------

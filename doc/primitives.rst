@@ -128,9 +128,8 @@ A_VGS is the gate-voltage mismatch constant of a pair at equal current. ``make a
 nfet and 4.54 mV for the pfet, so A_VGS = sigma sqrt(W L / 2) is 3.9 mV um and 6.4 mV um.
 
 The mirrors aim at 0.5 % of ratio sigma at a gm/Id of 8 per volt, ``nmirror3`` at 25 uA
-in and ``pmirror1`` at 50 uA. The diff pair aims at 0.9 mV
-of offset sigma, a third of its stretch row, at 20 uA of tail current and a gm/Id of 12 per
-volt.
+in and ``pmirror1`` at 50 uA. The diff pair aims at 0.9 mV of offset sigma, a third of
+its stretch row, at 20 uA of tail current and a gm/Id of 12 per volt.
 
 A mirror of ratio N needs every device's centroid on the row's centre. The row is built of
 finger pairs that share a drain. The diode has p pairs and the output N p pairs, with p the
@@ -149,8 +148,8 @@ aim at it.
 ``mimpair`` has the arrangement of the detector's Cf/Cf', four units to each capacitor
 inside a ring of dummy units. Its units are 5 um squares, and Cf's are 5.975 um squares.
 The kit's model gives each unit sigma(dC/C) = 0.47 % um / sqrt(area), that is 0.094 % for
-a 25 um^2 unit, 0.047 % for a capacitor of four units and 0.066 % on the ratio. Three sigma is 0.20 %, under the stretch
-row's 0.3 %.
+a 25 um^2 unit, 0.047 % for a capacitor of four units and 0.066 % on the ratio. Three
+sigma is 0.20 %, under the stretch row's 0.3 %.
 
 ``nswitch`` is the switch primitive's example, 40 um of 0.15 um nfet with 1 um by 10 um
 gate and body resistors. The SPDT switch sizes its own devices from this primitive.
